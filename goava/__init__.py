@@ -1,0 +1,1 @@
+"""Measurement code for the Goava benches: mean code, SNDR, PSRR, phase margin and saturation margins."""
