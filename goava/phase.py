@@ -42,7 +42,10 @@ def phase_margin(frequency, gain):
         raise LoopGainError(f"|T| stays above 1 up to {frequency[-1]:.3g} Hz: sweep higher")
     cross = below[0]
     phase = np.unwrap(np.angle(gain))
-    phase -= 2 * math.pi * round(phase[0] / (2 * math.pi))
+    phase -= 2 * math.pi * math.floor((phase[0] + math.pi) / (2 * math.pi))
+    if not -150 < math.degrees(phase[0]) < 60:
+        raise LoopGainError(f"T's phase at the lowest frequency is {math.degrees(phase[0]):.0f} deg: "
+                            "the loop is positive feedback there, or the return ratio has the wrong sign")
     # log-linear interpolation between the two points around |T| = 1
     low, high = cross - 1, cross
     share = math.log(magnitude[low]) / (math.log(magnitude[low]) - math.log(magnitude[high]))

@@ -1,0 +1,1 @@
+"""Goava's loop: the discrete-time prototype, its continuous-time two-channel form, and a loop simulator."""

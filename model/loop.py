@@ -1,0 +1,78 @@
+"""Time-exact simulation of the continuous-time two-channel loop.
+
+Between events the loop is linear and time-invariant, so each half-Ts interval is one matrix exponential of
+the augmented state [x1, x2, input oscillator (2), input DC, v_B, v_T]. In each 2 Ts block:
+
+    t = 0      B samples y_B = c_B x2 and decides v_B; Z adds -Z v_B to T's input at once
+    0 .. 1/2   no DAC pulse
+    t = 1/2    T samples y_T = c . x - Z v_B and decides v_T
+    1/2 .. 1   DAC B
+    1 .. 3/2   DAC B and DAC T
+    3/2 .. 2   DAC T
+"""
+
+import dataclasses
+
+import numpy as np
+from scipy.linalg import expm
+
+from model.prototype import quantize
+
+HALF = 0.5
+X1, X2, U_COS, U_SIN, U_DC, V_B, V_T = range(7)
+
+
+@dataclasses.dataclass
+class Run:
+    codes: np.ndarray       # B, T, B, T, ...
+    states: np.ndarray      # x1, x2 at each B sample
+    inputs: np.ndarray      # y_B, y_T of each block
+
+
+def _steps(loop, omega, rc_scale):
+    """Transition matrices of the four half-Ts intervals."""
+    rate = 1.0 / rc_scale
+    system = np.zeros((7, 7))
+    system[:2, :2] = loop.a * rate
+    system[X1, U_SIN] = system[X1, U_DC] = loop.k_in * rate
+    system[U_COS, U_SIN], system[U_SIN, U_COS] = -omega, omega
+    steps = []
+    for on_b, on_t in ((0, 0), (1, 0), (1, 1), (0, 1)):
+        phase = system.copy()
+        phase[:2, V_B] = -loop.b_b * rate * on_b
+        phase[:2, V_T] = -loop.b_t * rate * on_t
+        steps.append(expm(phase * HALF))
+    return steps
+
+
+def simulate(loop, blocks, dc=0.0, amplitude=0.0, cycles_per_sample=0.0, rc_scale=1.0, quantizer=quantize):
+    """Run the loop from reset (integrators at zero) for `blocks` blocks of two output samples.
+
+    The input is dc + amplitude sin(2 pi cycles_per_sample k) in code units, k counting output samples
+    (Ts) from the first B sample. rc_scale is the kit's R*C over nominal: every integrator coefficient
+    scales with its inverse.
+    """
+    omega = 2 * np.pi * cycles_per_sample
+    quiet, pulse_b, both, pulse_t = _steps(loop, omega, rc_scale)
+    state = np.zeros(7)
+    state[U_COS], state[U_DC] = -amplitude, dc
+    codes = np.empty(2 * blocks)
+    states = np.empty((blocks, 2))
+    inputs = np.empty((blocks, 2))
+    for n in range(blocks):
+        states[n] = state[:2]
+        y_b = loop.c_b * state[X2]
+        state[V_B] = quantizer(y_b)
+        state = quiet @ state
+        y_t = loop.c @ state[:2] - loop.z * state[V_B]
+        state[V_T] = quantizer(y_t)
+        codes[2 * n], codes[2 * n + 1] = state[V_B], state[V_T]
+        inputs[n] = y_b, y_t
+        state = pulse_t @ (both @ (pulse_b @ state))
+    return Run(codes, states, inputs)
+
+
+def dc_gain(loop, blocks=64):
+    """The mean output per unit DC input with the quantizer taken as linear (the STF at DC)."""
+    run = simulate(loop, blocks, dc=1.0, quantizer=lambda y: y)
+    return float(run.codes[-2:].mean())

@@ -1,0 +1,97 @@
+import numpy as np
+import pytest
+
+from goava.codes import after_valid, read_record, sample
+from goava.records import RecordError
+
+VDD = 1.8
+PERIOD = 25e-9
+
+
+def record(codes_b, codes_t, valid_period=4, glitch_at=None, step=0.25e-9):
+    """Pin waveforms: dclk high 6.25-18.75 ns of each period, codes launched at 18.75 ns (dclk's fall)."""
+    periods = len(codes_b)
+    time = np.arange(0, periods * PERIOD, step)
+    phase = np.mod(time, PERIOD)
+    dclk = np.where((phase >= 6.25e-9) & (phase < 18.75e-9), VDD, 0.0)
+    launched = np.floor((time - 18.75e-9) / PERIOD).astype(int) + 1     # the code launched at the last fall
+    index = np.clip(launched, 0, periods - 1)
+    bits = []
+    for codes in (codes_b, codes_t):
+        codes = np.asarray(codes)[index]
+        bits += [np.where(codes >= 1, VDD, 0.0), np.where(codes >= 0, VDD, 0.0)]
+    valid = np.where(time >= valid_period * PERIOD, VDD, 0.0)
+    if glitch_at is not None:
+        near = np.abs(time - (glitch_at * PERIOD + 8e-9)) < 0.5e-9
+        bits[0] = np.where(near, VDD - bits[0], bits[0])
+    return np.column_stack([time, dclk, *bits, valid])
+
+
+def test_codes_read_back_in_order():
+    rng = np.random.default_rng(1)
+    b, t = rng.integers(-1, 2, 40), rng.integers(-1, 2, 40)
+    found = sample(record(b, t), VDD)
+    # the code launched at the fall of period n is read at the rise of period n + 1
+    assert np.array_equal(found.codes[0::2][1:39], b[1:39])
+    assert np.array_equal(found.codes[1::2][1:39], t[1:39])
+    assert found.unstable == 0 and found.bad_thermometer == 0
+
+
+def test_swapped_b_and_t_differ():
+    b, t = np.ones(20), -np.ones(20)
+    found = sample(record(b, t), VDD)
+    assert found.codes[2] == 1 and found.codes[3] == -1
+
+
+def test_mean_after_valid():
+    b = np.array([1, 0] * 200)
+    t = np.array([0, 0] * 200)
+    found = sample(record(b, t, valid_period=10), VDD)
+    chosen = after_valid(found, skip=64, count=256)
+    assert chosen.mean() == pytest.approx(0.25)
+
+
+def test_glitch_near_dclk_is_counted():
+    b, t = np.zeros(30), np.zeros(30)
+    found = sample(record(b, t, glitch_at=12), VDD)
+    assert found.unstable == 1
+
+
+def test_truncated_record_fails():
+    b, t = np.zeros(100), np.zeros(100)
+    found = sample(record(b, t, valid_period=10), VDD)
+    with pytest.raises(RecordError):
+        after_valid(found, skip=64, count=256)
+
+
+def test_valid_never_rising_fails():
+    b, t = np.zeros(400), np.zeros(400)
+    found = sample(record(b, t, valid_period=10 ** 6), VDD)
+    with pytest.raises(RecordError):
+        after_valid(found, skip=64, count=256)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "codes.txt"
+    np.savetxt(path, record(np.zeros(10), np.zeros(10)))
+    lines = path.read_text().splitlines()
+    lines[20] = lines[20].replace(" ", " x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(RecordError):
+        read_record(path, VDD)
+
+
+def test_wrong_columns_fail(tmp_path):
+    path = tmp_path / "codes.txt"
+    np.savetxt(path, record(np.zeros(10), np.zeros(10))[:, :5])
+    with pytest.raises(RecordError):
+        read_record(path, VDD)
+
+
+def test_levels_outside_the_supply_fail(tmp_path):
+    path = tmp_path / "codes.txt"
+    data = record(np.zeros(10), np.zeros(10))
+    data[:, 1] *= 1000
+    np.savetxt(path, data)
+    with pytest.raises(RecordError):
+        read_record(path, VDD)
