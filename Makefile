@@ -1,0 +1,34 @@
+# Goava: tables, model, logic, benches, tests and sign-off.
+CONFIG  := signoff/goava.toml
+CORNER  ?= tt
+BENCHES := loop critpath psrr stability startup
+
+.PHONY: all tables model rtl test signoff $(BENCHES)
+
+all: model rtl
+
+tables:
+	python3 sizing/gmid.py
+	python3 sizing/delays.py
+
+model:
+	python3 -m model
+
+rtl: build/rtl/wake_seq.vvp build/rtl/wake_seq.json
+
+build/rtl/wake_seq.vvp: rtl/wake_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+build/rtl/wake_seq.json: rtl/wake_seq.sv
+	mkdir -p build/rtl
+	yosys -q -p "read_slang $<; synth -top wake_seq; write_json $@"
+
+test:
+	python3 -m pytest -q tests
+
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+signoff:
+	signoff run $(CONFIG)

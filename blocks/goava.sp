@@ -1,0 +1,30 @@
+* goava: the macro's top level
+.subckt goava vdd vss inp inn vref clk pd rc_trim4 rc_trim3 rc_trim2 rc_trim1 rc_trim0
++ dout_b1 dout_b0 dout_t1 dout_t0 dclk valid
+
+* bias, clocks, header
+xbias vdd vss pd vref ready ib_op1 ib_op2 ib_sum ib_qb ib_qt ib_dac bias
+xclk vdd vss pd clk vddl ckb hb ckt ht wb wt dclk seqclk qb1 qb0 qt1 qt0
++ dout_b1 dout_b0 dout_t1 dout_t0 clkgen
+xseq vdd vss seqclk pd ready int_rst valid wake_seq
+
+* integrators; int2 feeds int1's resonator inputs crossed
+xint1 vdd vss pd ib_op1 int_rst inp inn x2n x2p vg1p vg1n x1p x1n int1
+xint2 vdd vss pd ib_op2 int_rst x1p x1n vg2p vg2n x2p x2n int2
+
+* summer, quantizers, DAC Z
+xcore vdd vss vddl pd ib_sum ib_qb ib_qt vgz x1p x1n x2p x2n ckb hb ckt ht qb1 qb0 qt1 qt0 core
+
+* integrator DACs: code +1 steers both units into vgn, which lowers the state
+xdacb vdd vss pd ib_dac vgi vgz dacbias
+xdecb vddl vss qb1 qb0 wb selab selbb dacdec
+xdect vddl vss qt1 qt0 wt selat selbt dacdec
+xub1a vdd vss vddl vgi selab vg1n vg1p dac_cell DAC_B_INT1
+xub1b vdd vss vddl vgi selbb vg1n vg1p dac_cell DAC_B_INT1
+xut1a vdd vss vddl vgi selat vg1n vg1p dac_cell DAC_T_INT1
+xut1b vdd vss vddl vgi selbt vg1n vg1p dac_cell DAC_T_INT1
+xub2a vdd vss vddl vgi selab vg2n vg2p dac_cell DAC_B_INT2
+xub2b vdd vss vddl vgi selbb vg2n vg2p dac_cell DAC_B_INT2
+xut2a vdd vss vddl vgi selat vg2n vg2p dac_cell DAC_T_INT2
+xut2b vdd vss vddl vgi selbt vg2n vg2p dac_cell DAC_T_INT2
+.ends goava
