@@ -25,8 +25,8 @@ from model.derive import TRIM_AIM, derive  # noqa: E402
 DC_FS = 0.25
 FULL_SCALE_V = 0.5
 INPUT_CM = 0.35
-PD_FALL = 400e-9
-STOP = 6.6e-6
+PD_FALL = 300e-9
+STOP = 6.4e-6
 SKIP, COUNT, FIRST = 64, 256, 32
 LEVELS = ["int1.sp", "int2.sp", "quant.sp", "core.sp", "goava.sp"]
 
@@ -70,7 +70,7 @@ cl6 valid 0 1p
 
 * the sequencer's RTL, co-simulated (its transistors come with the flow)
 .subckt wake_seq vdd vss clk pd ready int_rst valid
-.model seq_in adc_bridge(in_low={low} in_high={high} rise_delay=10p fall_delay=10p)
+.model seq_in adc_bridge(in_low={half} in_high={half} rise_delay=10p fall_delay=10p)
 .model seq_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["wake_seq.vvp"] delay=100p
 ain [clk pd ready] [dclk dpd dready] seq_in
@@ -78,15 +78,16 @@ artl [dclk dpd dready] [drst dvalid] seq_rtl
 aout [drst dvalid] [int_rst valid] seq_out
 .ends
 
-.options method=gear reltol=1e-3 chgtol=1e-16
+* XSPICE lowers trtol to 1 unless told; bypass skips devices whose terminals did not move
+.options method=gear reltol=1e-3 xtrtol=7 bypass=1 klu
 .save v(dclk) v(db1) v(db0) v(dt1) v(dt0) v(valid) v(xdut.int_rst) v(xdut.ready)
 .save v(xdut.qb1) v(xdut.qb0) v(xdut.qt1) v(xdut.qt0) v(xdut.wb) v(xdut.wt)
 .save v(xdut.selab) v(xdut.selbb) v(xdut.selat) v(xdut.selbt) i(vdd) i(vref) i(vclk)
 
 .control
-tran 0.1n {stop} 0 0.1n
-meas tran pd_current avg i(vdd) from=200n to={pd_fall}
-meas tran vref_pd avg i(vref) from=200n to={pd_fall}
+tran 0.1n {stop}
+meas tran pd_current avg i(vdd) from=150n to={pd_fall}
+meas tran vref_pd avg i(vref) from=150n to={pd_fall}
 meas tran valid_at when v(valid)={half} rise=1
 meas tran release_at when v(xdut.int_rst)={half} fall=1
 let from_valid = valid_at

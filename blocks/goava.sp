@@ -19,12 +19,12 @@ xcore vdd vss vddl pd ib_sum ib_qb ib_qt vgz x1p x1n x2p x2n ckb hb ckt ht qb1 q
 xdacb vdd vss pd ib_dac vgi vgz dacbias
 xdecb vddl vss qb1 qb0 wb selab selbb dacdec
 xdect vddl vss qt1 qt0 wt selat selbt dacdec
-xub1a vdd vss vddl vgi selab vg1n vg1p dac_cell DAC_B_INT1
-xub1b vdd vss vddl vgi selbb vg1n vg1p dac_cell DAC_B_INT1
-xut1a vdd vss vddl vgi selat vg1n vg1p dac_cell DAC_T_INT1
-xut1b vdd vss vddl vgi selbt vg1n vg1p dac_cell DAC_T_INT1
-xub2a vdd vss vddl vgi selab vg2n vg2p dac_cell DAC_B_INT2
-xub2b vdd vss vddl vgi selbb vg2n vg2p dac_cell DAC_B_INT2
-xut2a vdd vss vddl vgi selat vg2n vg2p dac_cell DAC_T_INT2
-xut2b vdd vss vddl vgi selbt vg2n vg2p dac_cell DAC_T_INT2
+xub1a vdd vss vddl vgi selab vg1n vg1p dac_cell w=29.58
+xub1b vdd vss vddl vgi selbb vg1n vg1p dac_cell w=29.58
+xut1a vdd vss vddl vgi selat vg1n vg1p dac_cell w=29.80
+xut1b vdd vss vddl vgi selbt vg1n vg1p dac_cell w=29.80
+xub2a vdd vss vddl vgi selab vg2n vg2p dac_cell w=29.94
+xub2b vdd vss vddl vgi selbb vg2n vg2p dac_cell w=29.94
+xut2a vdd vss vddl vgi selat vg2n vg2p dac_cell w=22.47
+xut2b vdd vss vddl vgi selbt vg2n vg2p dac_cell w=22.47
 .ends goava

@@ -6,7 +6,7 @@ A bench ends its operating point with
     show m : vds vgs vdsat vth id
 
 and names this as its post command. Every MOSFET must have |vds| - |vdsat| of at least the bench's bound,
-except those matched by --skip (switches, logic and devices that are off by design, by instance name).
+except those with an instance on their path matched by --skip (switches, logic and kit cells, by instance name).
 It prints sat_margin_mv (the smallest margin, in mV) and sat_devices (how many were judged).
 """
 
@@ -61,8 +61,10 @@ def margins(devices, skip=()):
     """{device: margin in volts} for the devices not matched by the skip patterns."""
     judged = {}
     for name, values in devices.items():
-        instance = name.split(".")[-2] if name.count(".") >= 2 else name
-        if any(fnmatch.fnmatch(instance, pattern) or fnmatch.fnmatch(name, pattern) for pattern in skip):
+        # m.x1.xl3.x0.msky130...: the instances on the path are x1, xl3 and x0
+        path = name.split(".")[1:-1] or [name]
+        if any(fnmatch.fnmatch(part, pattern) for part in path for pattern in skip) \
+                or any(fnmatch.fnmatch(name, pattern) for pattern in skip):
             continue
         margin = abs(values["vds"]) - abs(values["vdsat"])
         if not math.isfinite(margin):

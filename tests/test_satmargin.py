@@ -44,3 +44,9 @@ def test_colliding_names_fail():
     text = "device m.x1.xm1.msky130_fd_p m.x1.xm1.msky130_fd_p\n vds 1 1\n vdsat 0.1 0.1\n"
     with pytest.raises(TableError):
         read_tables(text)
+
+
+def test_skip_reaches_devices_inside_a_skipped_instance():
+    text = ("device m.x1.xl3.x0.msky130_fd_p m.x1.xm4.msky130_fd_p\n"
+            " vds 0.01 0.9\n vdsat 0.2 0.2\n")
+    assert set(margins(read_tables(text), skip=["xl*"])) == {"m.x1.xm4.msky130_fd_p"}

@@ -1,0 +1,66 @@
+* psrr: int1's op-amp in its network, differential output per volt of input over per volt of vdd, 1 MHz
+.include blocks/int1.sp
+
+vdd vdd 0 dc {vdd} ac 0
+vpd pd 0 0
+vrst rst 0 0
+
+* bias block, vref through 1 kohm and 10 pF as at the pins; lines not used here end at vdd
+vvr vr0 0 1.0
+rvr vr0 vref 1k
+cvr vref 0 10p
+xb vdd 0 pd vref ready ib ib2 ib3 ib4 ib5 ib6 bias
+vl2 ib2 vdd 0
+vl3 ib3 vdd 0
+vl4 ib4 vdd 0
+vl5 ib5 vdd 0
+vl6 ib6 vdd 0
+
+* DAC units: one unit current a side (6.151 + 6.196 uA), vref/R_ref with a kit R_ref as the bias block makes it
+xrref vr0 rr 0 sky130_fd_pr__res_high_po_0p69 l=105
+vrr rr 0 0
+fdp 0 vgp vrr 0.6175
+fdn 0 vgn vrr 0.6175
+
+* input through 0.5 kohm a side; int2's outputs (0.65 V) on the resonator inputs
+vsp sp 0 dc 0.35 ac 0.5
+vsn sn 0 dc 0.35 ac 0.5 180
+rsp sp inp 500
+rsn sn inn 500
+vfb fb 0 0.65
+x1 vdd 0 pd ib rst inp inn fb fb vgp vgn outp outn int1
+
+* slow DC servo in place of the modulator's loop: holds the differential output near zero against the
+* op-amp's offset (1 s time constant, nothing at 1 MHz)
+edm dm 0 outp outn 1
+rsv dm sv 1meg
+csv sv 0 1u
+gsp vgp 0 sv 0 20u
+gsn 0 vgn sv 0 20u
+
+* loads: int2's R_k (40 kohm) and the summer's x1 pair (33.3 kohm) into nodes held at 0.35 V
+vld ld 0 0.35
+xlk1 outp ld 0 sky130_fd_pr__res_high_po_0p69 l=83.81
+xlk2 outn ld 0 sky130_fd_pr__res_high_po_0p69 l=83.81
+xls1 outp ld 0 sky130_fd_pr__res_high_po_0p69 l=69.59
+xls2 outn ld 0 sky130_fd_pr__res_high_po_0p69 l=69.59
+
+.control
+save v(outp) v(outn) v(vgp) v(vgn) v(ib)
+op
+print v(outp) v(outn) v(vgp) v(vgn) v(ib)
+set width=400
+show m : vds vgs vdsat vth id
+ac lin 1 1e6 1e6
+let gin = mag(v(outp) - v(outn))
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+alter @vdd[acmag] = 1
+ac lin 1 1e6 1e6
+let gvdd = mag(v(outp) - v(outn))
+let gain_in_db = db(ac1.gin)
+let gain_vdd_db = db(gvdd)
+let psrr_db = gain_in_db - gain_vdd_db
+print gain_in_db gain_vdd_db psrr_db
+.endc
+.end

@@ -1,0 +1,18 @@
+* core: summer, quantizers B and T with hold latches, DAC Z
+.subckt core vdd vss vddl pd ib_sum ib_qb ib_qt vgz x1p x1n x2p x2n ckb hb ckt ht qb1 qb0 qt1 qt0
+
+xsum vdd vss pd ib_sum x1p x1n x2p x2n zp zn sbp sbn stp stn summer
+xqb vdd vss vddl ib_qb sbp sbn ckb hb qb1 qb0 quant
+xqt vdd vss vddl ib_qt stp stn ckt ht qt1 qt0 quant
+
+* DAC Z: unit a follows qb0, unit b qb1; code +1 puts both on zp and lowers sT by 0.598 V.
+* 15 uA a unit from vgz (the 20 uA line diode scaled, same stack): 2 x 15 uA x 10 kohm = 0.3 V
+xza vdd vss vddl vgz qb0 zp zn dac_cell w=16.36 l=0.5
+xzb vdd vss vddl vgz qb1 zp zn dac_cell w=16.36 l=0.5
+
+* wire estimates: held codes to the Z drivers and out of the core
+cw1 qb0 vss 5f
+cw2 qb1 vss 5f
+cw3 qt0 vss 3f
+cw4 qt1 vss 3f
+.ends core
