@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from goava.codes import after_valid, crossings, read_record, sample  # noqa: E402
+from goava.codes import after_valid, crossings, first_valid, read_record, sample  # noqa: E402
 from goava.records import RecordError, read_columns  # noqa: E402
 from model.__main__ import predicted_mean  # noqa: E402
 from model.derive import TRIM_AIM, derive  # noqa: E402
@@ -93,6 +93,7 @@ meas tran release_at when v(xdut.int_rst)={half} fall=1
 let from_valid = valid_at
 meas tran run_current avg i(vdd) from=$&from_valid to={stop}
 meas tran vref_run avg i(vref) from=$&from_valid to={stop}
+set wr_singlescale
 linearize v(dclk) v(db1) v(db0) v(dt1) v(dt0) v(valid)
 wrdata pins.txt v(dclk) v(db1) v(db0) v(dt1) v(dt0) v(valid)
 setplot tran1
@@ -161,13 +162,14 @@ def main():
         codes = sample(read_record(folder / "pins.txt", vdd), vdd)
         chosen = after_valid(codes, SKIP, COUNT)
         first = after_valid(codes, 0, FIRST)
+        bad = int(after_valid(codes, 0, SKIP + COUNT, codes.bad_thermometer).sum())
         wrong, checked = dac_mismatches(folder / "dacs.txt", vdd)
     except RecordError as error:
         sys.exit(f"loop: {error}")
     # the model starts from the same release of int_rst: count the samples up to valid's first one
     released = int(np.searchsorted(codes.times, measured["release_at"]))
-    first_valid = int(np.searchsorted(codes.times, codes.valid_at))
-    model_skip = 2 * (first_valid - released) + SKIP
+    lead = first_valid(codes) - 2 * released
+    model_skip = lead + SKIP
     loop = derive()
     model_mean = predicted_mean(loop, DC_FS, skip=model_skip, count=COUNT, rc_scale=TRIM_AIM)
     model_first = predicted_mean(loop, DC_FS, skip=model_skip - SKIP, count=FIRST, rc_scale=TRIM_AIM)
@@ -184,8 +186,8 @@ def main():
     print(f"dac_windows_checked = {checked}")
     print(f"vref_ua = {abs(measured['vref_run']) * 1e6:.4f}")
     print(f"unstable_dclk_edges = {codes.unstable}")
-    print(f"thermometer_errors = {codes.bad_thermometer}")
-    print(f"release_to_valid_samples = {2 * (first_valid - released)}")
+    print(f"thermometer_errors = {bad}")
+    print(f"release_to_valid_samples = {lead}")
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ class Codes:
     times: np.ndarray          # dclk rises
     codes: np.ndarray          # B, T, B, T, ... one pair per rise
     unstable: int              # rises at which a code pin moved within the stability window
-    bad_thermometer: int       # samples with bit1 high and bit0 low
+    bad_thermometer: np.ndarray  # per sample: bit1 high and bit0 low
     valid_at: float            # time valid rose (nan if it never did)
 
 
@@ -57,17 +57,23 @@ def sample(data, vdd, window=10e-9):
     codes = np.empty(2 * len(rises))
     codes[0::2] = b1.astype(float) + b0 - 1
     codes[1::2] = t1.astype(float) + t0 - 1
-    bad = int(np.sum(b1 & ~b0) + np.sum(t1 & ~t0))
+    bad = np.empty(2 * len(rises), dtype=bool)
+    bad[0::2], bad[1::2] = b1 & ~b0, t1 & ~t0
     valid_rises = crossings(time, valid, half)
     return Codes(rises, codes, unstable, bad, float(valid_rises[0]) if len(valid_rises) else float("nan"))
 
 
-def after_valid(codes, skip, count):
-    """`count` samples after the first `skip` samples that follow valid's rise."""
+def first_valid(codes):
+    """Index of the first sample read at a dclk rise after valid rose."""
     if not np.isfinite(codes.valid_at):
         raise RecordError("valid never rose")
-    first = int(np.searchsorted(codes.times, codes.valid_at)) * 2
-    chosen = codes.codes[first + skip:first + skip + count]
+    return int(np.searchsorted(codes.times, codes.valid_at)) * 2
+
+
+def after_valid(codes, skip, count, values=None):
+    """`count` samples (of codes, or of a per-sample array) after the first `skip` that follow valid's rise."""
+    first = first_valid(codes)
+    chosen = (codes.codes if values is None else values)[first + skip:first + skip + count]
     if len(chosen) < count:
         raise RecordError(f"the record holds {len(codes.codes) - first} samples after valid, fewer than {skip + count}")
     return chosen

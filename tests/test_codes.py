@@ -34,7 +34,7 @@ def test_codes_read_back_in_order():
     # the code launched at the fall of period n is read at the rise of period n + 1
     assert np.array_equal(found.codes[0::2][1:39], b[1:39])
     assert np.array_equal(found.codes[1::2][1:39], t[1:39])
-    assert found.unstable == 0 and found.bad_thermometer == 0
+    assert found.unstable == 0 and not found.bad_thermometer.any()
 
 
 def test_swapped_b_and_t_differ():
@@ -95,3 +95,15 @@ def test_levels_outside_the_supply_fail(tmp_path):
     np.savetxt(path, data)
     with pytest.raises(RecordError):
         read_record(path, VDD)
+
+
+def test_bad_thermometer_code_is_flagged_at_its_sample():
+    data = record(np.zeros(12), np.zeros(12))
+    time = data[:, 0]
+    phase = np.mod(time, PERIOD)
+    later = (time > 5 * PERIOD) & (time < 6 * PERIOD)
+    data[later & (phase > 1e-9) & (phase < 15e-9), 2] = VDD       # B's bit1 high while bit0 stays high
+    data[later & (phase > 1e-9) & (phase < 15e-9), 3] = 0.0       # and bit0 low: an illegal code
+    found = sample(data, VDD)
+    assert found.bad_thermometer.sum() == 1
+    assert found.bad_thermometer[0::2].any() and not found.bad_thermometer[1::2].any()
