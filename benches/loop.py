@@ -1,9 +1,11 @@
 """Loop bench: the whole macro on transistors, with the wake-up sequencer co-simulated in Icarus.
 
-pd is high for the first 0.4 us with clk running (power-down current), then falls; the bench waits for valid
+pd is high for the first 0.3 us with clk running (power-down current), then falls; the bench waits for valid
 and records the codes at dclk's rises while a 0.25 FS DC input is applied. The mean of 256 samples after the
 first 64 that follow valid is compared with the model's mean for the same input and the same start from
 reset. Figures: pd_ua, wake_us, mean_err_pct, power_mw, and the project's own checks (D2, D4, D5, D11).
+The co-simulated sequencer draws no supply current, so pd_ua must take the routed sequencer's power-down
+current as well once its transistor netlist exists.
 """
 
 import os
@@ -163,6 +165,8 @@ def main():
         chosen = after_valid(codes, SKIP, COUNT)
         first = after_valid(codes, 0, FIRST)
         bad = int(after_valid(codes, 0, SKIP + COUNT, codes.bad_thermometer).sum())
+        # a pair of samples per rise: a rise counts once
+        unstable = int(after_valid(codes, 0, SKIP + COUNT, np.repeat(codes.unstable, 2))[0::2].sum())
         wrong, checked = dac_mismatches(folder / "dacs.txt", vdd)
     except RecordError as error:
         sys.exit(f"loop: {error}")
@@ -185,7 +189,7 @@ def main():
     print(f"dac_select_errors = {wrong}")
     print(f"dac_windows_checked = {checked}")
     print(f"vref_ua = {abs(measured['vref_run']) * 1e6:.4f}")
-    print(f"unstable_dclk_edges = {codes.unstable}")
+    print(f"unstable_dclk_edges = {unstable}")
     print(f"thermometer_errors = {bad}")
     print(f"release_to_valid_samples = {lead}")
 

@@ -17,7 +17,7 @@ COLUMNS = ("time", "dclk", "dout_b1", "dout_b0", "dout_t1", "dout_t0", "valid")
 class Codes:
     times: np.ndarray          # dclk rises
     codes: np.ndarray          # B, T, B, T, ... one pair per rise
-    unstable: int              # rises at which a code pin moved within the stability window
+    unstable: np.ndarray       # per rise: a code pin moved within the stability window
     bad_thermometer: np.ndarray  # per sample: bit1 high and bit0 low
     valid_at: float            # time valid rose (nan if it never did)
 
@@ -48,10 +48,8 @@ def sample(data, vdd, window=10e-9):
     if len(rises) < 2:
         raise RecordError("dclk rises fewer than twice in the record")
     moves = np.sort(np.concatenate([crossings(time, bit, half, rising) for bit in bits for rising in (True, False)]))
-    unstable = 0
-    for rise in rises:
-        near = np.searchsorted(moves, [rise - window, rise + window])
-        unstable += int(near[1] > near[0])
+    near = np.searchsorted(moves, np.stack([rises - window, rises + window]))
+    unstable = near[1] > near[0]
     levels = np.array([np.interp(rises, time, bit) > half for bit in bits])
     b1, b0, t1, t0 = levels
     codes = np.empty(2 * len(rises))

@@ -34,7 +34,7 @@ def test_codes_read_back_in_order():
     # the code launched at the fall of period n is read at the rise of period n + 1
     assert np.array_equal(found.codes[0::2][1:39], b[1:39])
     assert np.array_equal(found.codes[1::2][1:39], t[1:39])
-    assert found.unstable == 0 and not found.bad_thermometer.any()
+    assert not found.unstable.any() and not found.bad_thermometer.any()
 
 
 def test_swapped_b_and_t_differ():
@@ -54,7 +54,8 @@ def test_mean_after_valid():
 def test_glitch_near_dclk_is_counted():
     b, t = np.zeros(30), np.zeros(30)
     found = sample(record(b, t, glitch_at=12), VDD)
-    assert found.unstable == 1
+    assert found.unstable.sum() == 1
+    assert found.unstable[12] or found.unstable[13]
 
 
 def test_truncated_record_fails():
@@ -107,3 +108,8 @@ def test_bad_thermometer_code_is_flagged_at_its_sample():
     found = sample(data, VDD)
     assert found.bad_thermometer.sum() == 1
     assert found.bad_thermometer[0::2].any() and not found.bad_thermometer[1::2].any()
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(RecordError):
+        read_record(tmp_path / "absent.txt", VDD)

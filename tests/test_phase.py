@@ -79,3 +79,8 @@ def test_wrdata_file_round_trip(tmp_path):
     gain = two_pole(1000, 1e5, 3e8, FREQUENCY)
     np.savetxt(path, np.column_stack([FREQUENCY, gain.real, gain.imag]))
     assert phase_margin(*read_wrdata(path))[0] == pytest.approx(phase_margin(FREQUENCY, gain)[0], abs=1e-6)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(LoopGainError):
+        read_wrdata(tmp_path / "absent.txt")

@@ -50,3 +50,22 @@ def test_skip_reaches_devices_inside_a_skipped_instance():
     text = ("device m.x1.xl3.x0.msky130_fd_p m.x1.xm4.msky130_fd_p\n"
             " vds 0.01 0.9\n vdsat 0.2 0.2\n")
     assert set(margins(read_tables(text), skip=["xl*"])) == {"m.x1.xm4.msky130_fd_p"}
+
+
+def test_worst_device_in_either_order():
+    first = "device m.x1.xm1.msky130_fd_p m.x1.xm2.msky130_fd_p\n vds 0.5 0.9\n vdsat 0.2 0.2\n"
+    second = "device m.x1.xm2.msky130_fd_p m.x1.xm1.msky130_fd_p\n vds 0.9 0.5\n vdsat 0.2 0.2\n"
+    for text in (first, second):
+        judged = margins(read_tables(text))
+        assert min(judged, key=judged.get) == "m.x1.xm1.msky130_fd_p"
+        assert judged["m.x1.xm1.msky130_fd_p"] == pytest.approx(0.3)
+
+
+def test_log_without_a_table_fails(tmp_path):
+    import subprocess
+    import sys
+    log = tmp_path / "run.log"
+    log.write_text("Note: no show table here\n")
+    done = subprocess.run([sys.executable, "-m", "goava.satmargin", "--log", str(log)], capture_output=True, text=True,
+                          cwd=Path(__file__).resolve().parent.parent)
+    assert done.returncode != 0 and "sat_margin_mv" not in done.stdout

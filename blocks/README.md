@@ -41,6 +41,11 @@ per code unit at each quantizer, so the thresholds sit at +-75 mV differential a
 | summer, top (sT) | c1 = 0.49983, c2 = 0.99897 | sT = 0.2999 x1 + 0.7492 x2 |
 | DAC Z (B's code into sT, no delay) | Z = 1.99178 | sT steps by -0.2988 V differential per code unit of B |
 
+The trim array is not built yet: C1 and C2 are fixed at 0.984 of nominal R*C and rc_trim[4:0] are
+unconnected. When it is built, the macro must also carry a replica RC whose time constant is counted
+against clk and read at a port in a test mode, because a system has no other way to find its code (the
+mean code doesn't show R*C). Every trim search, in the benches too, must then use only that reading.
+
 A DAC is two units. Code +1 steers both units to the unit's `outp`, code 0 one to each side, code -1 both to
 `outn`. Outside its RZ window a DAC holds unit a on `outp` and unit b on `outn` (zero, with the common-mode
 current unchanged). The integrators' DAC units always deliver one unit current per side on average.
@@ -72,16 +77,16 @@ edges from same-polarity transitions, so that their widths differ by 8 ps at mos
 | int1 | int1.sp | `vdd vss pd ib rst inp inn fbp fbn vgp vgn outp outn` |
 | int2 | int2.sp | `vdd vss pd ib rst inp inn vgp vgn outp outn` |
 | summer | summer.sp | `vdd vss pd ib x1p x1n x2p x2n zp zn sbp sbn stp stn` |
-| cmp | cmp.sp | the comparator with its hold latch; ports as quant needs |
+| cmp | cmp.sp | `vdd vss vddl inp inn nb nl ck hold q` (preamplifier, tipping track-and-latch, hold latch) |
 | quant | quant.sp | `vdd vss vddl ib inp inn ck hold q1 q0` (q1 = in > +LSB/2, q0 = in > -LSB/2) |
-| dac_cell | dac.sp | `vdd vss vddl vg sel outp outn` (sel high steers the unit to `outp`) |
+| dac_cell | dac.sp | `vdd vss vddl vg sel outp outn`, parameters `w`, `l` (sel high steers the unit to `outp`) |
 | dacbias | dacbias.sp | `vdd vss pd ib vgi vgz` (gate lines of the integrators' units and of Z's) |
 | dacdec | dacdec.sp | `vddl vss q1 q0 win sela selb` |
 | core | core.sp | `vdd vss vddl pd ib_sum ib_qb ib_qt vgz x1p x1n x2p x2n ckb hb ckt ht qb1 qb0 qt1 qt0` |
 | bias | bias.sp | `vdd vss pd vref ready ib_op1 ib_op2 ib_sum ib_qb ib_qt ib_dac` |
 | clkgen | clkgen.sp | `vdd vss pd clk vddl ckb hb ckt ht wb wt dclk seqclk qb1 qb0 qt1 qt0 dout_b1 dout_b0 dout_t1 dout_t0` |
 | goava | goava.sp | top, with the ports of the datasheet |
-| wake_seq | ../rtl/wake_seq.sv | `clk pd ready int_rst valid` |
+| wake_seq | ../rtl/wake_seq.sv | `clk pd ready int_rst valid` (instantiated in goava with `vdd vss` in front) |
 
 ## Power budget at typical (limit 23 mW)
 
