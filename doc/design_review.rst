@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first transistor cut. Each reviewer worked concrete
-cases through the plan by reading it against the requirements, and reported only faults that could be
-shown with a failing case. The table keeps each case, its severity, what was done about it and the test or
+The plan was reviewed twice, before the first circuit and during the first transistor cut. Concrete cases
+were worked through the plan by reading it against the requirements, and only faults that could be shown
+with a failing case were reported. The table keeps each case, its severity, what was done about it and the test or
 run that covers it. Where a run is named, the README's results table gives its figure.
 
 First round

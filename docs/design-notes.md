@@ -112,4 +112,5 @@ so int_rst fell after 17 periods instead of 26. Both thresholds now sit at vdd/2
 
 **The first whole-loop run would have taken two hours per corner.** XSPICE lowers trtol to 1 unless told
 otherwise, and a chgtol of 1e-16 taken over from a block bench tripled the time points. With xtrtol = 7,
-the default chgtol and device bypass, 0.15 us of converting took 2,400 time points instead of 7,300.
+the default chgtol and device bypass, the loop deck cut to 0.15 us at tt (run by hand) took 2,400 time
+points instead of about 7,300, and the whole loop now runs in 26 to 29 minutes a corner.
