@@ -23,6 +23,7 @@ from goava.codes import after_valid, crossings, first_valid, read_record, sample
 from goava.records import RecordError, read_columns  # noqa: E402
 from model.__main__ import predicted_mean  # noqa: E402
 from model.derive import TRIM_AIM, derive  # noqa: E402
+from run_decks import ngspice  # noqa: E402
 
 DC_FS = 0.25
 FULL_SCALE_V = 0.5
@@ -105,8 +106,6 @@ wrdata dacs.txt v(xdut.wb) v(xdut.wt) v(xdut.qb1) v(xdut.qb0) v(xdut.qt1) v(xdut
 .end
 """
 
-FAILED = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|failed!|no such vector|"
-                    r"unable to open|undefined parameter|too (few|many) parameters|d_cosim failed")
 MEASURE = re.compile(r"(?m)^(\w+)\s+=\s+([-+.\deE]+)")
 
 
@@ -115,19 +114,13 @@ def run_ngspice(folder, vdd):
     half = vdd / 2
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], levels=levels,
                        vdd=vdd, pd_fall=PD_FALL, pd_edge=PD_FALL + 100e-12, stop=STOP, half=half,
-                       inp=INPUT_CM + DC_FS * FULL_SCALE_V / 2, inn=INPUT_CM - DC_FS * FULL_SCALE_V / 2,
-                       low=0.3 * vdd, high=0.7 * vdd)
+                       inp=INPUT_CM + DC_FS * FULL_SCALE_V / 2, inn=INPUT_CM - DC_FS * FULL_SCALE_V / 2)
     (folder / "loop.sp").write_text(deck)
     done = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "wake_seq.vvp"), str(ROOT / "rtl" / "wake_seq.sv")],
                           capture_output=True, text=True)
     if done.returncode:
         sys.exit(f"loop: iverilog failed: {done.stderr.strip()[:500]}")
-    done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "loop.log").write_text(log)
-    if done.returncode or FAILED.search(log):
-        found = FAILED.search(log)
-        sys.exit(f"loop: ngspice failed ({found.group(0) if found else 'exit ' + str(done.returncode)}); see {folder}/loop.log")
+    log = ngspice(folder, "loop", "loop")
     return {name: float(value) for name, value in MEASURE.findall(log)}
 
 

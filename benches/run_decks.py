@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from goava.phase import LoopGainError, phase_margin, read_wrdata  # noqa: E402
 
 ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|failed!|no such vector|"
-                   r"unable to open|undefined parameter|too (few|many) parameters")
+                   r"unable to open|undefined parameter|too (few|many) parameters|d_cosim failed")
 FIGURE = re.compile(r"(?m)^\s*([a-z_]\w*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\s*$")
 
 
@@ -26,18 +26,25 @@ def body(path):
     return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
 
 
+def ngspice(work, deck, label):
+    """Run work/deck.sp in batch, keep its log as work/deck.log, and exit on any failure."""
+    done = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=work, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (Path(work) / f"{deck}.log").write_text(log)
+    if done.returncode or ERROR.search(log):
+        line = ERROR.search(log)
+        sys.exit(f"{label}: ngspice failed ({line.group(0) if line else 'exit ' + str(done.returncode)}); "
+                 f"see {work}/{deck}.log")
+    return log
+
+
 def run(deck, header, netlist, folder):
     name = Path(deck).stem
     work = Path(folder) / name
     work.mkdir(parents=True, exist_ok=True)
     text = f"* {name}\n.include {header}\n.include {netlist}\n{body(deck)}\n.end\n"
     (work / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (work / "run.log").write_text(log)
-    if done.returncode or ERROR.search(log):
-        line = ERROR.search(log)
-        sys.exit(f"{deck}: ngspice failed ({line.group(0) if line else 'exit ' + str(done.returncode)}); see {work}/run.log")
+    log = ngspice(work, "run", deck)
     figures = [(key, value) for key, value, *_ in FIGURE.findall(log)]
     for path in sorted(work.glob("loopgain_*.txt")):
         label = path.stem[len("loopgain_"):]
