@@ -21,8 +21,8 @@ import numpy as np  # noqa: E402
 
 from goava.codes import after_valid, crossings, first_valid, read_record, sample  # noqa: E402
 from goava.records import RecordError, read_columns  # noqa: E402
-from model.__main__ import predicted_mean  # noqa: E402
 from model.derive import TRIM_AIM, derive  # noqa: E402
+from model.loop import predicted_mean  # noqa: E402
 from run_decks import ngspice  # noqa: E402
 
 DC_FS = 0.25
@@ -143,6 +143,8 @@ def dac_mismatches(path, vdd):
             expected = {1: ((1, 1),), -1: ((0, 0),), 0: ((1, 0), (0, 1))}[code]
             wrong += units not in expected
             checked += 1
+    if not checked:
+        raise RecordError(f"{path}: no RZ window opened and closed, so no DAC select was checked")
     return wrong, checked
 
 

@@ -8,7 +8,7 @@ import numpy as np
 from goava.sndr import coherent_bin, sndr_db
 from model import prototype
 from model.derive import TRIM_AIM, components, derive
-from model.loop import simulate
+from model.loop import predicted_mean, simulate
 
 RATE = 80e6
 BAND = 2e6
@@ -32,12 +32,6 @@ def loop_sqnr(loop, rc_scale=1.0):
     return sndr_db(run.codes[SETTLE:], RATE, frequency, BAND)
 
 
-def predicted_mean(loop, dc, skip, count, rc_scale=TRIM_AIM):
-    """Mean code of `count` samples after `skip`, from integrators released out of reset."""
-    run = simulate(loop, (skip + count) // 2 + 1, dc=dc, rc_scale=rc_scale)
-    return float(run.codes[skip:skip + count].mean())
-
-
 def main():
     loop = derive()
     print("loop coefficients (states in code units, time in Ts = 12.5 ns)")
@@ -52,7 +46,7 @@ def main():
     print(f"  prototype, double zero at DC: {prototype_sqnr(prototype.DOUBLE_ZERO):.1f} dB")
     print(f"  prototype, zero pair:         {prototype_sqnr(prototype.ZERO_PAIR):.1f} dB")
     print(f"  continuous-time loop:         {loop_sqnr(loop):.1f} dB")
-    mean = predicted_mean(loop, 0.25, skip=96, count=256)
+    mean = predicted_mean(loop, 0.25, skip=96, count=256, rc_scale=TRIM_AIM)
     print(f"mean code at 0.25 FS DC, 256 samples after 96 from reset, R*C at {TRIM_AIM}: {mean:.5f}")
 
 

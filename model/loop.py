@@ -76,3 +76,9 @@ def dc_gain(loop, blocks=64):
     """The mean output per unit DC input with the quantizer taken as linear (the STF at DC)."""
     run = simulate(loop, blocks, dc=1.0, quantizer=lambda y: y)
     return float(run.codes[-2:].mean())
+
+
+def predicted_mean(loop, dc, skip, count, rc_scale=1.0):
+    """Mean code of `count` samples after `skip`, from integrators released out of reset."""
+    run = simulate(loop, (skip + count) // 2 + 1, dc=dc, rc_scale=rc_scale)
+    return float(run.codes[skip:skip + count].mean())
