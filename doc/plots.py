@@ -1,4 +1,4 @@
-"""Makes the datasheet's plots from the model: docs/spectrum.png (python3 docs/plots.py)."""
+"""Makes the datasheet's plots from the model: doc/spectrum.png (python3 doc/plots.py)."""
 
 import sys
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""Prints the README's results table from a sign-off run's values (python3 docs/results.py).
+"""Prints the README's results table from a sign-off run's values (python3 doc/results.py).
 
 Reads build/signoff/goava/spec/values.csv and the locked rows in signoff/goava.limits.toml; a row with no
 value is shown with the reason that signoff/pending gives for it.

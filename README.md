@@ -36,7 +36,7 @@ with estimated wire loads; its table is build/signoff/goava/spec/table.md). Each
 the corners the row names (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, R and C high; ff_hot: ff, 1.98 V,
 125 C, R and C low). Unmet rows stand in signoff/pending with their reason.
 
-Made by `python3 docs/results.py` from that run's values.
+Made by `python3 doc/results.py` from that run's values.
 
 | row | limit | figure | where | from | status |
 |---|---|---|---|---|---|
@@ -126,5 +126,5 @@ the longest bench and misses the 20 minute target at ss_cold.
 blocks/ holds one subcircuit a file, with blocks/README.md for the ports, levels and coefficients they
 share; benches/ the ngspice decks and command benches; sizing/ the gm/ID and delay tables with their
 generators; model/ the loop derivation and simulator; goava/ the measurement code; rtl/ the sequencer;
-signoff/ the configuration, the locked limits and the open items; tests/ the tests and their cases; docs/
+signoff/ the configuration, the locked limits and the open items; tests/ the tests and their cases; doc/
 the datasheet, the plots, the design notes and the review table.

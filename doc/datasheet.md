@@ -66,4 +66,4 @@ macro; a replica RC read in a test mode is planned with the trim array.
 
 ![Ideal loop output spectrum](spectrum.png)
 
-The spectrum is the model's ideal loop at 0.984 of nominal R*C (made by docs/plots.py).
+The spectrum is the model's ideal loop at 0.984 of nominal R*C (made by doc/plots.py).
