@@ -34,7 +34,8 @@ def _steps(loop, omega, rc_scale):
     rate = 1.0 / rc_scale
     system = np.zeros((7, 7))
     system[:2, :2] = loop.a * rate
-    system[X1, U_SIN] = system[X1, U_DC] = loop.k_in * rate
+    system[X1, U_SIN] = system[X1, U_DC] = loop.k_in1 * rate
+    system[X2, U_SIN] = system[X2, U_DC] = loop.k_in2 * rate
     system[U_COS, U_SIN], system[U_SIN, U_COS] = -omega, omega
     steps = []
     for on_b, on_t in ((0, 0), (1, 0), (1, 1), (0, 1)):
@@ -72,10 +73,47 @@ def simulate(loop, blocks, dc=0.0, amplitude=0.0, cycles_per_sample=0.0, rc_scal
     return Run(codes, states, inputs)
 
 
+def linear(y):
+    return y
+
+
+def channel_dc_gains(loop, blocks=64):
+    """Each channel's output (B, T) per unit DC input with the quantizer taken as linear."""
+    run = simulate(loop, blocks, dc=1.0, quantizer=linear)
+    return run.codes[-2], run.codes[-1]
+
+
 def dc_gain(loop, blocks=64):
     """The mean output per unit DC input with the quantizer taken as linear (the STF at DC)."""
-    run = simulate(loop, blocks, dc=1.0, quantizer=lambda y: y)
-    return float(run.codes[-2:].mean())
+    return float(np.mean(channel_dc_gains(loop, blocks)))
+
+
+def channel_gains(loop, cycles_per_sample, blocks=512, settle=64):
+    """Complex signal gains of channels B and T at a frequency, quantizer taken as linear.
+
+    Each channel's samples are fitted with a sinusoid at their own output index k (B even, T odd) and
+    divided by the input's phasor. A gain difference between the channels puts an image of a tone at f
+    at fs/2 - f, (G_B - G_T)/(G_B + G_T) below it.
+    """
+    amplitude = 1.0
+    run = simulate(loop, blocks, amplitude=amplitude, cycles_per_sample=cycles_per_sample, quantizer=linear)
+    k = np.arange(2 * blocks)
+    omega = 2 * np.pi * cycles_per_sample
+    # simulate()'s oscillator gives u = -amplitude sin(omega k), phasor j amplitude
+    source = 1j * amplitude
+    gains = []
+    for first in (0, 1):
+        index = k[2 * settle + first::2]
+        basis = np.column_stack([np.cos(omega * index), np.sin(omega * index)])
+        (a, b), *_ = np.linalg.lstsq(basis, run.codes[index], rcond=None)
+        gains.append((a - 1j * b) / source)
+    return gains[0], gains[1]
+
+
+def image_dbc(loop, cycles_per_sample):
+    """Level of the image at fs/2 - f against the tone at f, in dBc."""
+    gain_b, gain_t = channel_gains(loop, cycles_per_sample)
+    return 20 * np.log10(abs(gain_b - gain_t) / abs(gain_b + gain_t))
 
 
 def predicted_mean(loop, dc, skip, count, rc_scale=1.0):
