@@ -37,9 +37,9 @@ xia fa ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.
 * loop break for the stability bench (0.9 kohm)
 xga fa ea vss sky130_fd_pr__res_high_po_0p69 l=1
 * amplifier: nfet pair at 20 uA a side, gm/ID 18 (gmid_nfet_tt.csv, L 0.5), weak inversion keeps the tail saturated at ff_hot, pfet mirror load; output g drives the gate
-xaa ga ea ta vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xba ha fr ta vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xua ta nt vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xaa ga ea ta vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xba ha fr ta vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xua ta nt vss vss sky130_fd_pr__nfet_01v8 w=240 l=2 ad=69.6 as=69.6 pd=480.6 ps=480.6
 * short mirror keeps its pole near 2 GHz, above the 450 MHz crossover
 xpa ha ha vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xqa ga ha vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -73,9 +73,9 @@ xnb zp nb vss vss sky130_fd_pr__nfet_01v8 w=48.2 l=2 ad=14 as=14 pd=96.98 ps=96.
 xfb vss zp fb fb sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xib fb ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xgb fb eb vss sky130_fd_pr__res_high_po_0p69 l=1
-xab gb eb tb vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xbb hb fr tb vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xub tb nt vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xab gb eb tb vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbb hb fr tb vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xub tb nt vss vss sky130_fd_pr__nfet_01v8 w=240 l=2 ad=69.6 as=69.6 pd=480.6 ps=480.6
 xpb hb hb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xqb gb hb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsb gb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -97,9 +97,9 @@ xnc sa nb vss vss sky130_fd_pr__nfet_01v8 w=12.1 l=2 ad=3.51 as=3.51 pd=24.78 ps
 xfc vss sa fc fc sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xic fc ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xgc fc ec vss sky130_fd_pr__res_high_po_0p69 l=1
-xac gc ec tc vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xbc hc fr tc vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xuc tc nt vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xac gc ec tc vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbc hc fr tc vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xuc tc nt vss vss sky130_fd_pr__nfet_01v8 w=240 l=2 ad=69.6 as=69.6 pd=480.6 ps=480.6
 xpc hc hc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xqc gc hc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsc gc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -120,9 +120,9 @@ xnd sb nb vss vss sky130_fd_pr__nfet_01v8 w=12.1 l=2 ad=3.51 as=3.51 pd=24.78 ps
 xfd vss sb fd fd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xid fd ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xgd fd ed vss sky130_fd_pr__res_high_po_0p69 l=1
-xad gd ed td vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xbd hd fr td vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xud td nt vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xad gd ed td vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbd hd fr td vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xud td nt vss vss sky130_fd_pr__nfet_01v8 w=240 l=2 ad=69.6 as=69.6 pd=480.6 ps=480.6
 xpd hd hd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xqd gd hd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsd gd pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -137,9 +137,9 @@ xd1 nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.
 xd2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xd3 vr ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * amplifier tails' line: 20 uA into a wide diode, weak inversion, so that the tails stay
-* saturated with 0.15 V across them at ff_hot
+* saturated with 0.15 V across them at ff, 125 C (w 40 left them 21 mV there, w 80 46 mV)
 xd4 nt ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xd5 nt nt vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xd5 nt nt vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.6 ps=240.6
 xrr0 vr rr_1 vss sky130_fd_pr__res_high_po_0p69 l=9.49
 xrr1 rr_1 rr_2 vss sky130_fd_pr__res_high_po_0p69 l=9.49
 xrr2 rr_2 rr_3 vss sky130_fd_pr__res_high_po_0p69 l=9.49
@@ -151,7 +151,8 @@ xfr vss vr fr fr sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps
 xir fr ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * power-down
 xl1 pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl2 pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* L 0.3: it stands off vdd in power-down
+xl2 pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xs1 ib pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xs2 nb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs3 nt pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
