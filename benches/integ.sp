@@ -23,7 +23,10 @@ vsn sn 0 dc 0.35 ac 0.5 180 pwl(0 0.35 250n 0.35 251n 0.3 375n 0.3 376n 0.35)
 rsp sp i1p 500
 rsn sn i1n 500
 vfb fb 0 0.65
-x1 vdd1 0 pd ib1 rst i1p i1n fb fb g1p g1n o1p o1n int1
+* rc_trim at 16, nominal C1 and C2
+vt4 t4 0 {vdd}
+vt0 t0 0 0
+x1 vdd1 0 pd ib1 rst i1p i1n fb fb g1p g1n o1p o1n t4 t0 t0 t0 t0 int1
 fd1p 0 g1p vrr 0.6175
 fd1n 0 g1n vrr 0.6175
 * int1's loads: int2's R_k (40 kohm) and the summer's x1 pair (33.3 kohm) into nodes held at 0.35 V
@@ -36,7 +39,9 @@ xl4 o1n ld 0 sky130_fd_pr__res_high_po_0p69 l=69.59
 * int2: int1's outputs (0.65 V) drive it, 0.06 V differential from 250 to 375 ns
 vip i2p 0 dc 0.65 ac 0.5 pwl(0 0.65 250n 0.65 251n 0.68 375n 0.68 376n 0.65)
 vin i2n 0 dc 0.65 ac 0.5 180 pwl(0 0.65 250n 0.65 251n 0.62 375n 0.62 376n 0.65)
-x2 vdd2 0 pd ib2 rst i2p i2n g2p g2n o2p o2n int2
+* the macro's input on R_in2 at its common mode
+vu u 0 0.35
+x2 vdd2 0 pd ib2 rst i2p i2n u u g2p g2n o2p o2n t4 t0 t0 t0 t0 int2
 fd2p 0 g2p vrr 0.5455
 fd2n 0 g2n vrr 0.5455
 * int2's loads: int1's R_g (1.947 Mohm) and the summer's two x2 pairs (13.3 and 39.9 kohm) at 0.35 V
@@ -47,16 +52,17 @@ xl8 o2n ld 0 sky130_fd_pr__res_high_po_0p69 l=27.12
 xl9 o2p ld 0 sky130_fd_pr__res_high_po_0p69 l=83.6
 xl10 o2n ld 0 sky130_fd_pr__res_high_po_0p69 l=83.6
 
-* replicas of R_in + source, R_k, C1 and C2 give the corner's own 1/(sRC)
+* replicas of R_in + source, R_k, C1 and C2 at code 16 give the corner's own 1/(sRC); the 0.5 kohm
+* source is shared with R_in2 in the macro, which the replica leaves out (0.17% of R_in)
 vra ra 0 dc 0 ac 1
 rra ra rb 500
-xra rb rc 0 sky130_fd_pr__res_high_po_0p69 l=82.75
+xra rb rc 0 sky130_fd_pr__res_high_po_0p69 l=82.62
 vrc rc 0 0
 xrk ra rd 0 sky130_fd_pr__res_high_po_0p69 l=83.81
 vrd rd 0 0
-xc1 ra re sky130_fd_pr__cap_mim_m3_1 w=17.38 l=17.38
+xc1 ra re 0 t4 t0 t0 t0 t0 t0 t4 t4 t4 t4 trimcap fixed=14.07 unit=2.474 sw=0.3
 vre re 0 0
-xc2 ra rf sky130_fd_pr__cap_mim_m3_1 w=13.71 l=13.71
+xc2 ra rf 0 t4 t0 t0 t0 t0 t0 t4 t4 t4 t4 trimcap fixed=11.10 unit=1.93 sw=0.1875
 vrf rf 0 0
 
 .control
@@ -90,6 +96,11 @@ meas ac int2_err_100khz_pct find e2 at=1e5
 meas ac int2_err_1mhz_pct find e2 at=1e6
 meas ac int2_err_10mhz_pct find e2 at=1e7
 meas ac int2_phase_err_1mhz_deg find p2 at=1e6
+let int1_gain_err_100khz_pct = abs(int1_err_100khz_pct)
+let int1_gain_err_1mhz_pct = abs(int1_err_1mhz_pct)
+let int2_gain_err_100khz_pct = abs(int2_err_100khz_pct)
+let int2_gain_err_1mhz_pct = abs(int2_err_1mhz_pct)
+print int1_gain_err_100khz_pct int1_gain_err_1mhz_pct int2_gain_err_100khz_pct int2_gain_err_1mhz_pct
 
 * reset: state built to about 0.45 V, reset at 600 ns; reset time to 5 mV
 tran 0.1n 800n

@@ -16,19 +16,16 @@ eip inp cm id 0 0.5
 ein inn cm id 0 -0.5
 x1 vdd 0 pd ib inp inn outp outn opamp
 
-* int1's feedback network as a load: C1 into a node carrying R_in, R_g, the sink and the DAC units
+* int1's feedback network as a load: C1 into a node carrying R_in and R_g (the DAC units' current and
+* the common-mode sinks' cancel, and both are high-impedance)
 vsrc src 0 0.35
 vfb fb 0 0.65
-xc1 outn gp sky130_fd_pr__cap_mim_m3_1 w=17.38 l=17.38
-xc2 outp gn sky130_fd_pr__cap_mim_m3_1 w=17.38 l=17.38
+xc1 outn gp sky130_fd_pr__cap_mim_m3_1 w=17.56 l=17.56
+xc2 outp gn sky130_fd_pr__cap_mim_m3_1 w=17.56 l=17.56
 xr1 src gp 0 sky130_fd_pr__res_high_po_0p69 l=83.81
 xr2 src gn 0 sky130_fd_pr__res_high_po_0p69 l=83.81
 xr3 fb gp 0 sky130_fd_pr__res_high_po_0p35 l=1956
 xr4 fb gn 0 sky130_fd_pr__res_high_po_0p35 l=1956
-xr5 gp 0 0 sky130_fd_pr__res_high_po_0p69 l=58.31
-xr6 gn 0 0 sky130_fd_pr__res_high_po_0p69 l=58.31
-fdp 0 gp vrr 0.6175
-fdn 0 gn vrr 0.6175
 * op-amp input capacitance stand-in on the network node, from the opamp's pair (estimate)
 cgp gp 0 30f
 cgn gn 0 30f

@@ -28,7 +28,10 @@ vsn sn 0 dc 0.35 ac 0.5 180
 rsp sp inp 500
 rsn sn inn 500
 vfb fb 0 0.65
-x1 vdd 0 pd ib rst inp inn fb fb vgp vgn outp outn int1
+* rc_trim at 16, nominal C1
+vt4 t4 0 {vdd}
+vt0 t0 0 0
+x1 vdd 0 pd ib rst inp inn fb fb vgp vgn outp outn t4 t0 t0 t0 t0 int1
 
 * slow DC servo in place of the modulator's loop: holds the differential output near zero against the
 * op-amp's offset (1 s time constant, nothing at 1 MHz)

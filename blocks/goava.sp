@@ -8,9 +8,11 @@ xclk vdd vss pd clk vddl ckb hb ckt ht wb wt dclk seqclk qb1 qb0 qt1 qt0
 + dout_b1 dout_b0 dout_t1 dout_t0 clkgen
 xseq vdd vss seqclk pd ready int_rst valid wake_seq
 
-* integrators; int2 feeds int1's resonator inputs crossed
-xint1 vdd vss pd ib_op1 int_rst inp inn x2n x2p vg1p vg1n x1p x1n int1
-xint2 vdd vss pd ib_op2 int_rst x1p x1n vg2p vg2n x2p x2n int2
+* integrators; int2 feeds int1's resonator inputs crossed, and the input also feeds int2
+xint1 vdd vss pd ib_op1 int_rst inp inn x2n x2p vg1p vg1n x1p x1n rc_trim4 rc_trim3 rc_trim2 rc_trim1
++ rc_trim0 int1
+xint2 vdd vss pd ib_op2 int_rst x1p x1n inp inn vg2p vg2n x2p x2n rc_trim4 rc_trim3 rc_trim2 rc_trim1
++ rc_trim0 int2
 
 * summer, quantizers, DAC Z
 xcore vdd vss vddl pd ib_sum ib_qb ib_qt vgz x1p x1n x2p x2n ckb hb ckt ht qb1 qb0 qt1 qt0 core

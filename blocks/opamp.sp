@@ -23,10 +23,10 @@ xm10 dn ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=1
 
 * second stage, 272 uA a side: gm 3 mS for A0 into 15 kohm loads
 * (gm/ID 11 and gm/gds 90 at L 0.5, vds 0.65)
-xm5 outp dp vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=5.8 as=8.7 pd=22 ps=32
-xm6 outn dn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=5.8 as=8.7 pd=22 ps=32
-xm7 outp b2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.5 m=34 mult=34 ad=0.46 as=0.93 pd=3.8 ps=7
-xm8 outn b2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.5 m=34 mult=34 ad=0.46 as=0.93 pd=3.8 ps=7
+xm5 outp dp vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=11.6 as=17.4 pd=44 ps=64
+xm6 outn dn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=11.6 as=17.4 pd=44 ps=64
+xm7 outp b2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.5 m=68 mult=68 ad=0.46 as=0.93 pd=3.8 ps=7
+xm8 outn b2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.5 m=68 mult=68 ad=0.46 as=0.93 pd=3.8 ps=7
 
 * second-stage gate line: 8 uA into a pfet diode at the loads' density (gm/ID 9)
 xm18 bx ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58

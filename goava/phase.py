@@ -51,4 +51,9 @@ def phase_margin(frequency, gain):
     share = math.log(magnitude[low]) / (math.log(magnitude[low]) - math.log(magnitude[high]))
     log_f = math.log(frequency[low]) + share * (math.log(frequency[high]) - math.log(frequency[low]))
     at = phase[low] + share * (phase[high] - phase[low])
-    return 180.0 + math.degrees(at), math.exp(log_f)
+    margin = 180.0 + math.degrees(at)
+    if margin > 180.0:
+        raise LoopGainError(f"T leads by {math.degrees(at):.0f} deg where |T| falls through 1: its phase rose with "
+                            "falling gain, so the return ratio has right-half-plane poles and the break leaves a "
+                            "feedback path closed")
+    return margin, math.exp(log_f)

@@ -84,3 +84,11 @@ def test_wrdata_file_round_trip(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(LoopGainError):
         read_wrdata(tmp_path / "absent.txt")
+
+
+def test_right_half_plane_poles_fail():
+    # a loop cut where another, positive, path stays closed: two poles in the right half plane
+    s = 1j * FREQUENCY
+    gain = 1000 / ((1 - s / 1e5) * (1 - s / 1e6) * (1 + s / 3e8))
+    with pytest.raises(LoopGainError, match="right-half-plane"):
+        phase_margin(FREQUENCY, gain)

@@ -18,7 +18,9 @@ vin cmi 0 0.35
 rsp cmi inp 500
 rsn cmi inn 500
 vfb fb 0 0.65
-x1 vdd 0 pd ib rst inp inn fb fb vgp vgn outp outn int1
+* rc_trim at 31: the largest C gives the largest feedback factor, the worst case for the margin
+vt vt 0 {vdd}
+x1 vdd 0 pd ib rst inp inn fb fb vgp vgn outp outn vt vt vt vt vt int1
 
 * loads: int2's R_k (40 kohm) and the summer's x1 pair (33.3 kohm) into nodes held at 0.35 V
 vld ld 0 0.35
@@ -28,9 +30,10 @@ xls1 outp ld 0 sky130_fd_pr__res_high_po_0p69 l=69.59
 xls2 outn ld 0 sky130_fd_pr__res_high_po_0p69 l=69.59
 
 * Loop broken at the outn and outp ends of C1 (Middlebrook double injection). A series source v in
-* C1's branch equals a current v*Y_C1 out of one end and into the other: a replica C1 gives Y_C1.
+* C1's branch equals a current v*Y_C1 out of one end and into the other: a replica C1 (the same trimcap
+* at the same code) gives Y_C1.
 vrep rp 0 dc 0 ac 1
-xcrep rp rq sky130_fd_pr__cap_mim_m3_1 w=17.38 l=17.38
+xcrep rp rq 0 vt vt vt vt vt 0 0 0 0 0 trimcap fixed=14.07 unit=2.474 sw=0.3
 vrq rq 0 0
 f1 outn vgp vrq 0.5
 f2 vgn outp vrq 0.5

@@ -16,7 +16,10 @@ fdn 0 vgn vrr 0.5455
 * int1's outputs drive the inputs (its closed-loop output impedance is low)
 vin inp 0 0.65
 vinn inn 0 0.65
-x1 vdd 0 pd ib rst inp inn vgp vgn outp outn int2
+* the macro's input on R_in2 at its common mode; rc_trim at 31, the largest C and feedback factor
+vu u 0 0.35
+vt vt 0 {vdd}
+x1 vdd 0 pd ib rst inp inn u u vgp vgn outp outn vt vt vt vt vt int2
 
 * loads: int1's R_g (1.947 Mohm) and the summer's two x2 pairs (13.3 and 39.9 kohm) into nodes held at 0.35 V
 vld ld 0 0.35
@@ -28,9 +31,10 @@ xls3 outp ld 0 sky130_fd_pr__res_high_po_0p69 l=83.6
 xls4 outn ld 0 sky130_fd_pr__res_high_po_0p69 l=83.6
 
 * Loop broken at the outn and outp ends of C2 (Middlebrook double injection). A series source v in
-* C2's branch equals a current v*Y_C2 out of one end and into the other: a replica C2 gives Y_C2.
+* C2's branch equals a current v*Y_C2 out of one end and into the other: a replica C2 (the same trimcap
+* at the same code) gives Y_C2.
 vrep rp 0 dc 0 ac 1
-xcrep rp rq sky130_fd_pr__cap_mim_m3_1 w=13.71 l=13.71
+xcrep rp rq 0 vt vt vt vt vt 0 0 0 0 0 trimcap fixed=11.10 unit=1.93 sw=0.1875
 vrq rq 0 0
 f1 outn vgp vrq 0.5
 f2 vgn outp vrq 0.5
