@@ -64,8 +64,8 @@ xm15 tc ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=11 mult=11 ad=1.45 as=1.45 
 xm16 cm cm vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.75 as=0.75 pd=5.8 ps=5.8
 xm17 cd cd vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.5 ad=0.75 as=0.75 pd=5.8 ps=5.8
 
-* power-down: pfet gates to vdd, nfet gates to vss
-xl1 pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* power-down: pfet gates to vdd, nfet gates to vss; L 0.3 where a pfet stands off vdd
+xl1 pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xl2 pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs1 ib pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xs2 b2 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
