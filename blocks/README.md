@@ -31,20 +31,30 @@ per code unit at each quantizer, so the thresholds sit at +-75 mV differential a
 
 | item | value | realised as |
 |---|---|---|
-| input into int1 | k_in = 1.0012 | R_in = 39.5 kohm on chip + 0.5 kohm source, C1 |
+| input into int1 | k_in1 = 1.00069 | R_in1 = 39.44 kohm on chip, C1 (40 kohm as the 0.5 kohm source sees it) |
+| input into int2 | k_in2 = -0.25021 | R_in2 = 315.2 kohm on chip, crossed, C2 |
 | resonator int2 -> int1 | g = 0.008225 (f0 = 1.155 MHz) | R_g = 1.947 Mohm |
 | int1 -> int2 | k = 1 | R_k = 40.0 kohm, C2 |
-| C1, C2 (fixed part, trim aimed at 0.984 of nominal R*C) | | 0.6143 pF, 0.3844 pF |
-| DAC B -> int1, T -> int1 | 0.98528, 0.99246 | unit currents 6.151 uA, 6.196 uA (ratio 1.00729) |
+| C1, C2, nominal (code 16) | | 0.6246 pF, 0.3906 pF |
+| DAC B -> int1, T -> int1 | 0.98528, 0.99246 | unit currents 6.154 uA, 6.199 uA (ratio 1.00729) |
 | DAC B -> int2, T -> int2 | 1.99246, 1.49794 | unit currents 6.226 uA, 4.681 uA |
 | summer, bottom (sB) | cB = 1 | sB = 0.750 x2 |
 | summer, top (sT) | c1 = 0.49983, c2 = 0.99897 | sT = 0.2999 x1 + 0.7492 x2 |
 | DAC Z (B's code into sT, no delay) | Z = 1.99178 | sT steps by -0.2988 V differential per code unit of B |
 
-The trim array is not built yet: C1 and C2 are fixed at 0.984 of nominal R*C and rc_trim[4:0] are
-unconnected. When it is built, the macro must also carry a replica RC whose time constant is counted
-against clk and read at a port in a test mode, because a system has no other way to find its code (the
-mean code doesn't show R*C). Every trim search, in the benches too, must then use only that reading.
+The input feeds both integrators so that channels B and T carry the signal with the same gain (1 at DC
+in each); with the input into int1 alone they would carry 1.25 and 0.75, and a tone at f would have an
+image at fs/2 - f.
+
+Each integrating capacitor is a fixed part and a 5-bit array (trimcap), C = C_nom (0.648 + 0.022 code)
+with code = rc_trim[4:0], so code 16 is nominal and one step is 2.2%. The array parts are switched on the
+virtual-ground side by nfets and tied to vss when unused. The code is chosen once at 27 C so that R*C sits
+near 0.984 of nominal; a system finds it through the replica R*C on rcmon, and every trim search in the
+benches reads only that pin.
+
+The virtual grounds carry the DAC units' mean current and, in int2, R_k's current from int1's outputs.
+Current sinks from the op-amp's bias line take it (12.51 uA a side in int1, 18.41 uA in int2), so that
+the virtual ground's conductance stays that of its input resistors.
 
 A DAC is two units. Code +1 steers both units to the unit's `outp`, code 0 one to each side, code -1 both to
 `outn`. Outside its RZ window a DAC holds unit a on `outp` and unit b on `outn` (zero, with the common-mode
@@ -74,8 +84,9 @@ edges from same-polarity transitions, so that their widths differ by 8 ps at mos
 | block | file | ports |
 |---|---|---|
 | opamp | opamp.sp | `vdd vss pd ib inp inn outp outn` |
-| int1 | int1.sp | `vdd vss pd ib rst inp inn fbp fbn vgp vgn outp outn` |
-| int2 | int2.sp | `vdd vss pd ib rst inp inn vgp vgn outp outn` |
+| int1 | int1.sp | `vdd vss pd ib rst inp inn fbp fbn vgp vgn outp outn t4 t3 t2 t1 t0` |
+| int2 | int2.sp | `vdd vss pd ib rst inp inn up un vgp vgn outp outn t4 t3 t2 t1 t0` (up, un: the macro's input) |
+| trimcap | trimcap.sp | `out vg vss t4 t3 t2 t1 t0 t4n t3n t2n t1n t0n`, parameters `fixed`, `unit`, `sw` |
 | summer | summer.sp | `vdd vss pd ib x1p x1n x2p x2n zp zn sbp sbn stp stn` |
 | cmp | cmp.sp | `vdd vss vddl inp inn nb nl ck hold q` (preamplifier, tipping track-and-latch, hold latch) |
 | quant | quant.sp | `vdd vss vddl ib inp inn ck hold q1 q0` (q1 = in > +LSB/2, q0 = in > -LSB/2) |
