@@ -30,11 +30,28 @@ replica branch's admittance (C1 or C2, or the CMFB sense branch) with Middlebroo
 a real series cut of the same network they agree to 0.01 dB. The replicas must follow any change of C1,
 C2 or the sense branch.
 
-**Open: in-band integrator gain error.** The common-mode sink resistors bring the virtual-ground resistance
-down to 16 and 13 kohm, so the feedback factor at 1 MHz is only 0.06 and 0.03. Against their own R*C the
-integrators read -4.2% (int1) and -8.3% (int2) at 1 MHz at tt, and int2 leaks (-24% at 100 kHz). More
-second-stage current moved this by under a point. The model must take these figures from the integ bench;
-an active common-mode sink would raise the feedback factor.
+**In-band integrator gain error.** The common-mode sink resistors brought the virtual-ground resistance
+down to 16 and 13 kohm, so the feedback factor at 1 MHz was only 0.06 and 0.03. Against their own R*C the
+integrators read -4.2% (int1) and -8.3% (int2) at 1 MHz at tt, and int2 leaked (-24% at 100 kHz). The
+resistors are now current sinks (long nfets mirrored from the op-amp's line), and the op-amp's second stage
+carries twice the current (A0 +2.7 dB). The integ bench then reads -1.9% and -3.3% at 1 MHz at tt and at
+most -2.6% and -4.6% at ff, 125 C; int2 leaks -10.2% at 100 kHz there. What is left above 1 MHz is flat,
+1/(2 pi GBW R C), so it reads as a slightly larger R*C. In the ideal loop model errors of 3% (int1) and 5%
+(int2) with leaks that give 5% and 12% at 100 kHz cost about 0.2 dB averaged over six tones, and those are
+the rows' limits.
+
+**Common-mode loop with current sinks looked unstable.** With the sinks in place, the CMFB loop cut at
+its sense branches gave a return ratio whose phase rose while its gain fell (a "margin" of 415 deg at
+ss_cold, -40 C). C1 carries the output common mode back to the input pair, whose tail has little output
+resistance at ss_cold, and with the CMFB cut that path alone has gain: two poles move into the right half
+plane. A CM current step into the virtual grounds settles without peaking, so the closed loop is fine. The
+CM deck now cuts every feedback branch at the outputs (sense branches and both trimcaps): 69 to 76 deg.
+goava/phase.py now refuses a return ratio that leads at its crossing. Longer first-stage loads (for 0.5 dB
+of gain) dropped that margin to 51 deg and were taken out again.
+
+**Summer tails in triode at ff, 125 C.** The amplifier tails had 21 mV of margin there (vds 0.146 V,
+vdsat 0.125 V). Three times the tail width at the same current and 25% wider pairs give 68 mV at ff_hot
+and leave the pairs 76 mV at ss_cold.
 
 ## Summer, quantizers and DAC
 
