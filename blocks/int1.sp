@@ -43,7 +43,7 @@ xs4 kn rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * Current sinks, not resistors, keep the virtual ground's conductance at that of R_in and R_g, so
 * that the op-amp's gain is not divided down. 12 uA from the line (three 4 uA units of the op-amp's
 * mirror) into a diode; L 8 and 240 um2 a sink for output resistance and matching, gm/ID about 11.
-xk0 kd ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=3 mult=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xk0 kd ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=3 mult=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xk1 kd kd vss vss sky130_fd_pr__nfet_01v8 w=28.78 l=8 ad=8.35 as=8.35 pd=58.1 ps=58.1
 xk2 vgp kd vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 ad=8.7 as=8.7 pd=60.6 ps=60.6
 xk3 vgn kd vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 ad=8.7 as=8.7 pd=60.6 ps=60.6

@@ -41,7 +41,7 @@ xs4 kn rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 
 * common-mode sinks, 18.41 uA a side: one B and one T unit (6.226 + 4.681 uA) and 7.5 uA from
 * int1's 0.65 V outputs through R_k; current sinks as in int1, from the same 12 uA diode
-xk0 kd ib vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=3 mult=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xk0 kd ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=3 mult=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xk1 kd kd vss vss sky130_fd_pr__nfet_01v8 w=28.78 l=8 ad=8.35 as=8.35 pd=58.1 ps=58.1
 xk2 vgp kd vss vss sky130_fd_pr__nfet_01v8 w=44.15 l=8 ad=12.8 as=12.8 pd=88.9 ps=88.9
 xk3 vgn kd vss vss sky130_fd_pr__nfet_01v8 w=44.15 l=8 ad=12.8 as=12.8 pd=88.9 ps=88.9
