@@ -44,13 +44,13 @@ vu u 0 0.35
 x2 vdd2 0 pd ib2 rst i2p i2n u u g2p g2n o2p o2n t4 t0 t0 t0 t0 int2
 fd2p 0 g2p vrr 0.5455
 fd2n 0 g2n vrr 0.5455
-* int2's loads: int1's R_g (1.947 Mohm) and the summer's two x2 pairs (13.3 and 39.9 kohm) at 0.35 V
+* int2's loads: int1's R_g (1.947 Mohm) and the summer's two x2 pairs (13.3 kohm each) at 0.35 V
 xl5 o2p ld 0 sky130_fd_pr__res_high_po_0p35 l=1956
 xl6 o2n ld 0 sky130_fd_pr__res_high_po_0p35 l=1956
 xl7 o2p ld 0 sky130_fd_pr__res_high_po_0p69 l=27.12
 xl8 o2n ld 0 sky130_fd_pr__res_high_po_0p69 l=27.12
-xl9 o2p ld 0 sky130_fd_pr__res_high_po_0p69 l=83.6
-xl10 o2n ld 0 sky130_fd_pr__res_high_po_0p69 l=83.6
+xl9 o2p ld 0 sky130_fd_pr__res_high_po_0p69 l=27.12
+xl10 o2n ld 0 sky130_fd_pr__res_high_po_0p69 l=27.12
 
 * replicas of R_in + source, R_k, C1 and C2 at code 16 give the corner's own 1/(sRC); the 0.5 kohm
 * source is shared with R_in2 in the macro, which the replica leaves out (0.17% of R_in)

@@ -3,7 +3,7 @@
 
 * Four regulated nodes, each held near 0.35 V by its common-gate nfet and a local amplifier.
 * Weights are unit-resistor counts: sT from 3.33 kohm units (R_L 10k, x2 13.3k, x1 33.3k:
-* 0.75 and 0.30), sB from 10 kohm units (R_L 30k, x2 40k: 0.75). Current into zp lowers sT,
+* 0.75 and 0.30), sB from the same units (R_L 10k, x2 13.3k: 0.75). Current into zp lowers sT,
 * so zp is the node behind stn and the p-side inputs enter zn.
 
 * node zn: x1p and x2p in, stp out (3.33 kohm units, 96 uA sink)
@@ -46,9 +46,6 @@ xqa ga ha vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 xsa ga pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * compensation at g: 65 deg at every corner (stability bench)
 xka ga vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-* wire estimates
-cwa stp vss 5f
-csa zn vss 5f
 
 * node zp: x1n and x2n in, stn out; as zn
 xrb10 x1n rb1_1 vss sky130_fd_pr__res_high_po_0p69 l=5.952
@@ -80,20 +77,18 @@ xpb hb hb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 xqb gb hb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsb gb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkb gb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-cwb stn vss 5f
-csb zp vss 5f
 
-* node sa: x2p in, sbp out; as zn with 10 kohm units, a 24 uA sink, a narrower common gate
-* and a larger compensation capacitor
-xrc20 x2p rc2_1 vss sky130_fd_pr__res_high_po_0p69 l=20.086
-xrc21 rc2_1 rc2_2 vss sky130_fd_pr__res_high_po_0p69 l=20.086
-xrc22 rc2_2 rc2_3 vss sky130_fd_pr__res_high_po_0p69 l=20.086
-xrc23 rc2_3 sa vss sky130_fd_pr__res_high_po_0p69 l=20.086
-xrlc0 vdd rlc_1 vss sky130_fd_pr__res_high_po_0p69 l=20.086
-xrlc1 rlc_1 rlc_2 vss sky130_fd_pr__res_high_po_0p69 l=20.086
-xrlc2 rlc_2 sbp vss sky130_fd_pr__res_high_po_0p69 l=20.086
-xcc sbp gc sa vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnc sa nb vss vss sky130_fd_pr__nfet_01v8 w=12.1 l=2 ad=3.51 as=3.51 pd=24.78 ps=24.78
+* node sa: x2p in, sbp out; as zn without the x1 input (3.33 kohm units, 72 uA sink). With 10 kohm
+* units the drawn sB settled with a 4 ns time constant and B sampled it late.
+xrc20 x2p rc2_1 vss sky130_fd_pr__res_high_po_0p69 l=5.952
+xrc21 rc2_1 rc2_2 vss sky130_fd_pr__res_high_po_0p69 l=5.952
+xrc22 rc2_2 rc2_3 vss sky130_fd_pr__res_high_po_0p69 l=5.952
+xrc23 rc2_3 sa vss sky130_fd_pr__res_high_po_0p69 l=5.952
+xrlc0 vdd rlc_1 vss sky130_fd_pr__res_high_po_0p69 l=5.952
+xrlc1 rlc_1 rlc_2 vss sky130_fd_pr__res_high_po_0p69 l=5.952
+xrlc2 rlc_2 sbp vss sky130_fd_pr__res_high_po_0p69 l=5.952
+xcc sbp gc sa vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xnc sa nb vss vss sky130_fd_pr__nfet_01v8 w=36.4 l=2 ad=10.6 as=10.6 pd=73.4 ps=73.4
 xfc vss sa fc fc sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xic fc ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xgc fc ec vss sky130_fd_pr__res_high_po_0p69 l=1
@@ -103,20 +98,18 @@ xuc tc nt vss vss sky130_fd_pr__nfet_01v8 w=240 l=2 ad=69.6 as=69.6 pd=480.6 ps=
 xpc hc hc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xqc gc hc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsc gc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkc gc vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cwc sbp vss 5f
-csc sa vss 5f
+xkc gc vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * node sb: x2n in, sbn out; as sa
-xrd20 x2n rd2_1 vss sky130_fd_pr__res_high_po_0p69 l=20.086
-xrd21 rd2_1 rd2_2 vss sky130_fd_pr__res_high_po_0p69 l=20.086
-xrd22 rd2_2 rd2_3 vss sky130_fd_pr__res_high_po_0p69 l=20.086
-xrd23 rd2_3 sb vss sky130_fd_pr__res_high_po_0p69 l=20.086
-xrld0 vdd rld_1 vss sky130_fd_pr__res_high_po_0p69 l=20.086
-xrld1 rld_1 rld_2 vss sky130_fd_pr__res_high_po_0p69 l=20.086
-xrld2 rld_2 sbn vss sky130_fd_pr__res_high_po_0p69 l=20.086
-xcd sbn gd sb vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnd sb nb vss vss sky130_fd_pr__nfet_01v8 w=12.1 l=2 ad=3.51 as=3.51 pd=24.78 ps=24.78
+xrd20 x2n rd2_1 vss sky130_fd_pr__res_high_po_0p69 l=5.952
+xrd21 rd2_1 rd2_2 vss sky130_fd_pr__res_high_po_0p69 l=5.952
+xrd22 rd2_2 rd2_3 vss sky130_fd_pr__res_high_po_0p69 l=5.952
+xrd23 rd2_3 sb vss sky130_fd_pr__res_high_po_0p69 l=5.952
+xrld0 vdd rld_1 vss sky130_fd_pr__res_high_po_0p69 l=5.952
+xrld1 rld_1 rld_2 vss sky130_fd_pr__res_high_po_0p69 l=5.952
+xrld2 rld_2 sbn vss sky130_fd_pr__res_high_po_0p69 l=5.952
+xcd sbn gd sb vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xnd sb nb vss vss sky130_fd_pr__nfet_01v8 w=36.4 l=2 ad=10.6 as=10.6 pd=73.4 ps=73.4
 xfd vss sb fd fd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xid fd ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xgd fd ed vss sky130_fd_pr__res_high_po_0p69 l=1
@@ -126,9 +119,7 @@ xud td nt vss vss sky130_fd_pr__nfet_01v8 w=240 l=2 ad=69.6 as=69.6 pd=480.6 ps=
 xpd hd hd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xqd gd hd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsd gd pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkd gd vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cwd sbn vss 5f
-csd sb vss 5f
+xkd gd vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * bias: line diode, nfet line (20 uA each), 0.35 V reference as 10 uA into 35 kohm, and its
 * follower, shared by the four amplifiers

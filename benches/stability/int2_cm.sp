@@ -21,14 +21,14 @@ vu u 0 0.35
 vt vt 0 {vdd}
 x1 vdd 0 pd ib rst inp inn u u vgp vgn outp outn vt vt vt vt vt int2
 
-* loads: int1's R_g (1.947 Mohm) and the summer's two x2 pairs (13.3 and 39.9 kohm) into nodes held at 0.35 V
+* loads: int1's R_g (1.947 Mohm) and the summer's two x2 pairs (13.3 kohm each) into nodes held at 0.35 V
 vld ld 0 0.35
 xlg1 outp ld 0 sky130_fd_pr__res_high_po_0p35 l=1956
 xlg2 outn ld 0 sky130_fd_pr__res_high_po_0p35 l=1956
 xls1 outp ld 0 sky130_fd_pr__res_high_po_0p69 l=27.12
 xls2 outn ld 0 sky130_fd_pr__res_high_po_0p69 l=27.12
-xls3 outp ld 0 sky130_fd_pr__res_high_po_0p69 l=83.6
-xls4 outn ld 0 sky130_fd_pr__res_high_po_0p69 l=83.6
+xls3 outp ld 0 sky130_fd_pr__res_high_po_0p69 l=27.12
+xls4 outn ld 0 sky130_fd_pr__res_high_po_0p69 l=27.12
 
 * Common mode, loop broken at the outputs' ends of every feedback branch: the CMFB sense branches and
 * the integrating capacitors, which also carry the output common mode back to the input pair (with

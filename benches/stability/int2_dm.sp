@@ -21,14 +21,14 @@ vu u 0 0.35
 vt vt 0 {vdd}
 x1 vdd 0 pd ib rst inp inn u u vgp vgn outp outn vt vt vt vt vt int2
 
-* loads: int1's R_g (1.947 Mohm) and the summer's two x2 pairs (13.3 and 39.9 kohm) into nodes held at 0.35 V
+* loads: int1's R_g (1.947 Mohm) and the summer's two x2 pairs (13.3 kohm each) into nodes held at 0.35 V
 vld ld 0 0.35
 xlg1 outp ld 0 sky130_fd_pr__res_high_po_0p35 l=1956
 xlg2 outn ld 0 sky130_fd_pr__res_high_po_0p35 l=1956
 xls1 outp ld 0 sky130_fd_pr__res_high_po_0p69 l=27.12
 xls2 outn ld 0 sky130_fd_pr__res_high_po_0p69 l=27.12
-xls3 outp ld 0 sky130_fd_pr__res_high_po_0p69 l=83.6
-xls4 outn ld 0 sky130_fd_pr__res_high_po_0p69 l=83.6
+xls3 outp ld 0 sky130_fd_pr__res_high_po_0p69 l=27.12
+xls4 outn ld 0 sky130_fd_pr__res_high_po_0p69 l=27.12
 
 * Loop broken at the outn and outp ends of C2 (Middlebrook double injection). A series source v in
 * C2's branch equals a current v*Y_C2 out of one end and into the other: a replica C2 (the same trimcap
