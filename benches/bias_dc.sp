@@ -5,9 +5,10 @@ rpd pdi pd 1k
 vvref vrs 0 1.0
 rvref vrs vref 1k
 cvref vref 0 10p
-x1 vdd 0 pd vref ready l1 l2 l3 l4 l5 l6 bias
+x1 vdd 0 pd vref vdd ready l1 l2 l3 l4 l5 l6 l7 bias
 
-* five lines end in consumer-like diodes; ib_dac is held by a source for the compliance sweep
+* five lines end in consumer-like diodes; ib_dac is held by a source for the compliance sweep; dok is
+* held high
 vm1 vdd d1 0
 vm2 vdd d2 0
 vm3 vdd d3 0
@@ -19,6 +20,9 @@ xd3 l3 l3 d3 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20
 xd4 l4 l4 d4 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xd5 l5 l5 d5 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vl6 l6 0 0.6
+* the sourced line into an nfet diode, as in dacbias
+vm7 l7 d7 0
+xd7 d7 d7 0 0 sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=128.6 ps=128.6
 
 .control
 set num_threads=1
@@ -31,7 +35,8 @@ let i3 = i(vm3) / 1u
 let i4 = i(vm4) / 1u
 let i5 = i(vm5) / 1u
 let i6 = -i(vl6) / 1u
-compose iall values $&i1 $&i2 $&i3 $&i4 $&i5 $&i6
+let i7 = i(vm7) / 1u
+compose iall values $&i1 $&i2 $&i3 $&i4 $&i5 $&i6 $&i7
 let imin = vecmin(iall)
 let imax = vecmax(iall)
 let spread = (imax - imin) / imin * 100
@@ -47,6 +52,7 @@ echo "ib_sum_ua = $&i3"
 echo "ib_qb_ua = $&i4"
 echo "ib_qt_ua = $&i5"
 echo "ib_dac_ua = $&i6"
+echo "ip_dac_ua = $&i7"
 echo "ib_spread_pct = $&spread"
 echo "vr_err_mv = $&vr_err"
 echo "vref_na = $&vref_na"

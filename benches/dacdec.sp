@@ -1,53 +1,60 @@
-* dacdec: code-to-select truth, swap alternation, and sela/selb edge skew
-* Sixteen 12.5 ns windows at 40 MHz; the code changes between windows. Window and codes come
-* through kit buffers as from clkgen and the hold latches; each select drives two dac_cell inputs
-* (10 fF each) and 10 fF of wire, a stand-in for the DAC units.
+* dacdec: code-to-select truth, swap alternation, and the widths of unit a's and unit b's pulses
+* Sixteen windows at 40 MHz; the code changes in the phase after each window. ck, the window phase
+* and the codes come through kit buffers as from clkgen and the hold latches; each select drives two
+* unit drivers and wire, 20 fF (estimate).
 vddl vddl 0 {vdd}
-vwin wsrc 0 pulse(0 {vdd} 10n 100p 100p 12.4n 25n)
-xb1 wsrc 0 0 vddl vddl win sky130_fd_sc_hd__buf_2
+vck cks 0 pulse(0 {vdd} 1n 100p 100p 3.025n 6.25n)
+xb0 cks 0 0 vddl vddl ck sky130_fd_sc_hd__clkbuf_4
+vrst rsts 0 pwl(0 0 0.5n 0 0.6n {vdd})
+xb4 rsts 0 0 vddl vddl rstb sky130_fd_sc_hd__buf_1
+* wn high in phases 0 and 1 (edges 4m and 4m+1), as clkgen's jb
+vwn wns 0 pulse(0 {vdd} 1.35n 100p 100p 12.4n 25n)
+xb1 wns 0 0 vddl vddl wn sky130_fd_sc_hd__buf_2
 
-* codes per window k (q1 q0): 0 +1 0 -1 0 0 +1 -1 0 +1 0 -1 0 0 -1 +1, changed at 25k ns
-vq1 q1s 0 pwl(0 0 25n 0 25.1n {vdd} 50n {vdd} 50.1n 0 150n 0 150.1n {vdd} 175n {vdd} 175.1n 0
-+ 225n 0 225.1n {vdd} 250n {vdd} 250.1n 0 375n 0 375.1n {vdd})
-vq0 q0s 0 pwl(0 {vdd} 75n {vdd} 75.1n 0 100n 0 100.1n {vdd} 175n {vdd} 175.1n 0 200n 0 200.1n {vdd}
-+ 275n {vdd} 275.1n 0 300n 0 300.1n {vdd} 350n {vdd} 350.1n 0 375n 0 375.1n {vdd})
+* codes per window m (q1 q0): 0 +1 0 -1 0 0 +1 -1 0 +1 0 -1 0 0 -1 +1, changed 0.8 ns after edge 4m-1
+vq1 q1s 0 pwl(0 0 20.8n 0 20.9n {vdd} 45.8n {vdd} 45.9n 0 145.8n 0 145.9n {vdd} 170.8n {vdd} 170.9n 0
++ 220.8n 0 220.9n {vdd} 245.8n {vdd} 245.9n 0 370.8n 0 370.9n {vdd})
+vq0 q0s 0 pwl(0 {vdd} 70.8n {vdd} 70.9n 0 95.8n 0 95.9n {vdd} 170.8n {vdd} 170.9n 0 195.8n 0 195.9n
++ {vdd} 270.8n {vdd} 270.9n 0 295.8n 0 295.9n {vdd} 345.8n {vdd} 345.9n 0 370.8n 0 370.9n {vdd})
 xb2 q1s 0 0 vddl vddl q1 sky130_fd_sc_hd__buf_1
 xb3 q0s 0 0 vddl vddl q0 sky130_fd_sc_hd__buf_1
 
-x1 vddl 0 q1 q0 win sela selb dacdec
-csela sela 0 30f
-cselb selb 0 30f
+x1 vddl 0 ck rstb wn q1 q0 sela selan selb selbn dacdec
+csela sela 0 20f
+cselan selan 0 20f
+cselb selb 0 20f
+cselbn selbn 0 20f
 
 .control
 set num_threads=1
-save v(sela) v(selb) v(win) v(vddl) i(vddl)
-tran 1p 420n 0 20p
-linearize v(sela) v(selb) v(win) v(vddl) i(vddl)
+save v(sela) v(selan) v(selb) v(selbn) v(vddl) i(vddl)
+tran 10p 420n 0 50p
+linearize v(sela) v(selan) v(selb) v(selbn) v(vddl) i(vddl)
 let supply = v(vddl)[0]
 let pwr = mean(-i(vddl)) * supply / 1u
 let th = supply / 2
 * codes as code + 1 (compose reads a minus sign as subtraction)
 compose code values 1 2 1 0 1 1 2 0 1 2 1 0 1 1 0 2
 
-* truth and swap alternation, sampled mid-window and before each window
+* window m runs from edge 4m+1 to 4m+3 (edge k near 1.3 ns + 6.25 ns k): sampled in its middle and
+* in the phase before it; edge times from the pair crossings on the 10 ps grid, interpolated
 let errors = 0
 let lastzero = -1
 let k = 0
-let nboth = 0
-let skew = 0
 let sum_wa = 0
 let n_wa = 0
 let sum_wb = 0
 let n_wb = 0
+let da = v(sela) - v(selan)
+let db = v(selb) - v(selbn)
 dowhile k < 16
   let c = code[k] - 1
-  let imid = 16250 + 25000 * k
-  let ipre = 5000 + 25000 * k
+  let imid = floor((1.3n + (16 * k + 10) * 6.25n / 4) / 10p)
+  let ipre = floor((1.3n + (16 * k + 2) * 6.25n / 4) / 10p)
   let a = v(sela)[imid] gt th
   let b = v(selb)[imid] gt th
-  let apre = v(sela)[ipre] gt th
-  let bpre = v(selb)[ipre] gt th
-  let errors = errors + (apre ne 1) + (bpre ne 0)
+  let errors = errors + ((v(sela)[ipre] gt th) ne 1) + ((v(selb)[ipre] gt th) ne 0)
+  let errors = errors + ((v(selan)[imid] gt th) eq a) + ((v(selbn)[imid] gt th) eq b)
   if c = 1
     let errors = errors + (a ne 1) + (b ne 1)
   end
@@ -61,41 +68,42 @@ dowhile k < 16
     end
     let lastzero = a
   end
-
-* edge times on a 1 ps grid: 50% crossings counted from 0.5 ns before each window edge
-  let s0 = 9500 + 25000 * k
-  let e0 = 22000 + 25000 * k
-  let ta0 = mean(v(sela)[s0, s0 + 2500] gt th) * 2501
-  let tb0 = mean(v(selb)[s0, s0 + 2500] lt th) * 2501
-  let ta1 = mean(v(sela)[e0, e0 + 2500] lt th) * 2501
-  let tb1 = mean(v(selb)[e0, e0 + 2500] gt th) * 2501
+  let s0 = floor((1.3n + (4 * k + 1) * 6.25n - 1n) / 10p)
+  let s1 = floor((1.3n + (4 * k + 3) * 6.25n - 1n) / 10p)
   if a = 0
-    let sum_wa = sum_wa + 12500 + ta1 - ta0
+    let j = s0
+    dowhile da[j + 1] gt 0
+      let j = j + 1
+    end
+    let t0 = j + da[j] / (da[j] - da[j + 1])
+    let j = s1
+    dowhile da[j + 1] lt 0
+      let j = j + 1
+    end
+    let t1 = j + da[j] / (da[j] - da[j + 1])
+    let sum_wa = sum_wa + (t1 - t0) * 10
     let n_wa = n_wa + 1
   end
   if b = 1
-    let sum_wb = sum_wb + 12500 + tb1 - tb0
+    let j = s0
+    dowhile db[j + 1] lt 0
+      let j = j + 1
+    end
+    let t0 = j + db[j] / (db[j] - db[j + 1])
+    let j = s1
+    dowhile db[j + 1] gt 0
+      let j = j + 1
+    end
+    let t1 = j + db[j] / (db[j] - db[j + 1])
+    let sum_wb = sum_wb + (t1 - t0) * 10
     let n_wb = n_wb + 1
-  end
-  if (a = 0) & (b = 1)
-    let nboth = nboth + 1
-    let d0 = abs(ta0 - tb0)
-    let d1 = abs(ta1 - tb1)
-    if d0 > skew
-      let skew = d0
-    end
-    if d1 > skew
-      let skew = d1
-    end
   end
   let k = k + 1
 end
-let width_diff = abs(sum_wa / n_wa - sum_wb / n_wb)
 let width_a = sum_wa / n_wa / 1000
 let width_b = sum_wb / n_wb / 1000
+let width_diff = abs(sum_wa / n_wa - sum_wb / n_wb)
 echo "code_errors = $&errors"
-echo "both_switch_windows = $&nboth"
-echo "sel_skew_ps = $&skew"
 echo "pulse_a_ns = $&width_a"
 echo "pulse_b_ns = $&width_b"
 echo "pulse_diff_ps = $&width_diff"

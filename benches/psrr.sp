@@ -9,7 +9,9 @@ vrst rst 0 0
 vvr vr0 0 1.0
 rvr vr0 vref 1k
 cvr vref 0 10p
-xb vdd 0 pd vref ready ib ib2 ib3 ib4 ib5 ib6 bias
+xb vdd 0 pd vref vdd ready ib ib2 ib3 ib4 ib5 ib6 ip bias
+* the sourced DAC line into a diode, as dacbias ends it
+xdip ip ip 0 0 sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=128.6 ps=128.6
 vl2 ib2 vdd 0
 vl3 ib3 vdd 0
 vl4 ib4 vdd 0

@@ -16,9 +16,9 @@ rpd pds pd 1k
 vvref vrs 0 1.0
 rvref vrs vref 1k
 cvref vref 0 10p
-x1 vdd 0 pd vref ready l1 l2 l3 l4 l5 l6 bias
+x1 vdd 0 pd vref vdd ready l1 l2 l3 l4 l5 l6 l7 bias
 
-* consumer diodes, one per line; vm* read the line currents
+* consumer diodes, one per line; vm* read the line currents; dok is held high
 vm1 vdd d1 0
 vm2 vdd d2 0
 vm3 vdd d3 0
@@ -31,6 +31,9 @@ xd3 l3 l3 d3 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20
 xd4 l4 l4 d4 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xd5 l5 l5 d5 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xd6 l6 l6 d6 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* the sourced line into an nfet diode
+vm7 l7 d7 0
+xd7 d7 d7 0 0 sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=128.6 ps=128.6
 
 * phase times as node voltages, read back in the control block
 vte nte 0 {te}
@@ -45,7 +48,7 @@ vsup nsup 0 {vdd}
 
 .control
 set num_threads=1
-save i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) v(ready) nte ntpd ntrel ntend nsup nramp
+save i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vm7) v(ready) nte ntpd ntrel ntend nsup nramp
 run
 let te = v(nte)[0]
 let tpd = v(ntpd)[0]
@@ -63,16 +66,18 @@ let f13 = mean(i(vm3) * w1) / mean(w1)
 let f14 = mean(i(vm4) * w1) / mean(w1)
 let f15 = mean(i(vm5) * w1) / mean(w1)
 let f16 = mean(i(vm6) * w1) / mean(w1)
+let f17 = mean(i(vm7) * w1) / mean(w1)
 let f21 = mean(i(vm1) * w2) / mean(w2)
 let f22 = mean(i(vm2) * w2) / mean(w2)
 let f23 = mean(i(vm3) * w2) / mean(w2)
 let f24 = mean(i(vm4) * w2) / mean(w2)
 let f25 = mean(i(vm5) * w2) / mean(w2)
 let f26 = mean(i(vm6) * w2) / mean(w2)
+let f27 = mean(i(vm7) * w2) / mean(w2)
 
 * out of band: any line more than 5% from its final value
-let out1 = (abs(i(vm1) - f11) gt 0.05 * f11) | (abs(i(vm2) - f12) gt 0.05 * f12) | (abs(i(vm3) - f13) gt 0.05 * f13) | (abs(i(vm4) - f14) gt 0.05 * f14) | (abs(i(vm5) - f15) gt 0.05 * f15) | (abs(i(vm6) - f16) gt 0.05 * f16)
-let out2 = (abs(i(vm1) - f21) gt 0.05 * f21) | (abs(i(vm2) - f22) gt 0.05 * f22) | (abs(i(vm3) - f23) gt 0.05 * f23) | (abs(i(vm4) - f24) gt 0.05 * f24) | (abs(i(vm5) - f25) gt 0.05 * f25) | (abs(i(vm6) - f26) gt 0.05 * f26)
+let out1 = (abs(i(vm1) - f11) gt 0.05 * f11) | (abs(i(vm2) - f12) gt 0.05 * f12) | (abs(i(vm3) - f13) gt 0.05 * f13) | (abs(i(vm4) - f14) gt 0.05 * f14) | (abs(i(vm5) - f15) gt 0.05 * f15) | (abs(i(vm6) - f16) gt 0.05 * f16) | (abs(i(vm7) - f17) gt 0.05 * f17)
+let out2 = (abs(i(vm1) - f21) gt 0.05 * f21) | (abs(i(vm2) - f22) gt 0.05 * f22) | (abs(i(vm3) - f23) gt 0.05 * f23) | (abs(i(vm4) - f24) gt 0.05 * f24) | (abs(i(vm5) - f25) gt 0.05 * f25) | (abs(i(vm6) - f26) gt 0.05 * f26) | (abs(i(vm7) - f27) gt 0.05 * f27)
 
 * supply ramp
 let p1 = time lt tpd

@@ -35,13 +35,14 @@ cx2n x2n 0 0.2p
 x1 vdds 0 pd ib_sum x1p x1n x2p x2n zp zn sbp sbn stp stn summer
 
 * DAC Z as in core, code set by sel through a kit inverter pair (code -1 until 10 ns, then +1)
-xdb vdd 0 pd ib_dac vgi vgz dacbias
+xdb vdd 0 pd ib_dac 0 vgi vgz dok dacbias
 cgi vgi vdd 100p
 vsel sels 0 dc 0 pulse(0 {vdd} 10n 50p 50p 1 2)
 xk1 sels 0 0 vddl vddl sel1 sky130_fd_sc_hd__inv_2
 xk2 sel1 0 0 vddl vddl sel sky130_fd_sc_hd__inv_2
-xza vdd 0 vddl vgz sel zp zn dac_cell w=16.36 l=0.5
-xzb vdd 0 vddl vgz sel zp zn dac_cell w=16.36 l=0.5
+xk3 sel 0 0 vddl vddl seln sky130_fd_sc_hd__inv_2
+xza vdd 0 vddl vgz sel seln zp zn dac_cell w=16.36 l=0.5
+xzb vdd 0 vddl vgz sel seln zp zn dac_cell w=16.36 l=0.5
 
 * loads: both quantizers, tracking (clocks low)
 xqb vdd 0 vddl ib_qb sbp sbn 0 0 qb1 qb0 quant

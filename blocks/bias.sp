@@ -1,7 +1,8 @@
-* bias: vref/R_ref reference, six 20 uA sink lines, bias-ready flag
+* bias: vref/R_ref reference, six 20 uA sink lines, one 20 uA sourced line, bias-ready flag
+* ready also waits for dok, the DAC gate line's settled flag.
 * Every pfet_01v8 that holds a drain voltage in power-down is L >= 0.3: at L 0.15 it leaks about
 * 180 nA/um at ff, 125 C, and L 0.3 about 0.01 nA/um. Logic gates are kit cells (hvt pfets).
-.subckt bias vdd vss pd vref ready ib_op1 ib_op2 ib_sum ib_qb ib_qt ib_dac
+.subckt bias vdd vss pd vref dok ready ib_op1 ib_op2 ib_sum ib_qb ib_qt ib_dac ip_dac
 
 * pd inverter
 xl1 pd vss vss vdd vdd pdb sky130_fd_sc_hd__inv_1
@@ -80,6 +81,12 @@ xm18 q1 vpc pc vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.
 * R_m lifts the copy's drain to about vr (0.35 V at 20 uA) so both cascodes see the same drain
 xr10 q1 vgn vss sky130_fd_pr__res_high_po_0p69 l=35.9
 
+* sourced line for the DAC's nfet reference, a third copy of the pass stack; its drain sits near
+* 0.9 V in dacbias, close to the other copies' drains
+xr16 vdd sd vss sky130_fd_pr__res_high_po_1p41 l=20.4
+xm44 pi vgp sd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm45 ip_dac vpc pi vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 * nfet cascode gate vcn: core current through a cascode-type diode and R_nb
 * sinks keep 0.13 to 0.24 V from ss_cold to ff_hot, vdsat 0.07 to 0.12 V
 xm19 vcn vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -157,10 +164,10 @@ xs20 t hib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 xs21 t pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xc2 t vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* ready output
+* ready output, held low until the DAC line has settled (dok)
 xl18 t vss vss vdd vdd tb sky130_fd_sc_hd__inv_1
 xl19 tb vss vss vdd vdd td sky130_fd_sc_hd__inv_1
-xl20 td pdb vss vss vdd vdd rb sky130_fd_sc_hd__nand2_1
+xl20 td pdb dok vss vss vdd vdd rb sky130_fd_sc_hd__nand3_1
 xl21 rb vss vss vdd vdd ready sky130_fd_sc_hd__inv_2
 * holds rb with vdd during a fast supply ramp
 xc3 rb vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5

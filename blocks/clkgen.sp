@@ -1,8 +1,9 @@
-* clkgen: gated 160 MHz clock, vddl header, four 6.25 ns phases, RZ windows, output launch
+* clkgen: gated 160 MHz clock, vddl header, four 6.25 ns phases, window phases, output launch
 * A 2-flop Johnson counter on clk gives the phase; every output comes from its own flop on the same
-* clk edge, so ckb, hb, ckt, ht, wb, wt and dclk all switch one clk-to-Q after a clk rising edge.
-.subckt clkgen vdd vss pd clk vddl ckb hb ckt ht wb wt dclk seqclk qb1 qb0 qt1 qt0 dout_b1 dout_b0
-+ dout_t1 dout_t0
+* clk edge, so ckb, hb, ckt, ht and dclk all switch one clk-to-Q after a clk rising edge. The RZ
+* windows are cut in dacdec by select flops on ck, one phase after jb and jt.
+.subckt clkgen vdd vss pd clk vddl ck rstb ckb hb ckt ht jb jt dclk seqclk qb1 qb0 qt1 qt0 dout_b1
++ dout_b0 dout_t1 dout_t0
 
 * always-on gates on vdd: pd inversion and the clock gate at the pin
 xl1 pd vss vss vdd vdd pdb sky130_fd_sc_hd__inv_2
@@ -19,9 +20,14 @@ xl4 vss vddl vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 m=48 ad=2.9 as=2.9 pd=20.5
 * clock into the vddl domain
 xl5 ckn vss vss vddl vddl ck sky130_fd_sc_hd__clkinv_4
 
+* counter reset: rstb rises at the first ck fall (ckn rise) after pd, so the count starts from 00
+* half a period before its first edge. The flop sits on vdd and is clocked from the vdd side, so
+* that it is held in reset in power-down without a floating input.
+xl38 ckn vdd pdb vss vss vdd vdd rstb sky130_fd_sc_hd__dfrtp_1
+
 * Johnson counter: (j0, j1) = 10, 11, 01, 00 in phases 0 to 3
-xl6 ck j1n vss vss vddl vddl j0 j0n sky130_fd_sc_hd__dfxbp_1
-xl7 ck j0 vss vss vddl vddl j1 j1n sky130_fd_sc_hd__dfxbp_1
+xl6 ck j1n rstb vss vss vddl vddl j0 j0n sky130_fd_sc_hd__dfrbp_1
+xl7 ck j0 rstb vss vss vddl vddl j1 j1n sky130_fd_sc_hd__dfrbp_1
 
 * next-phase decode for the hold pulses
 xl8 j0 j1 vss vss vddl vddl hbd sky130_fd_sc_hd__nor2_1
@@ -34,11 +40,9 @@ xl12 ck j0 vss vss vddl vddl cktq sky130_fd_sc_hd__dfxtp_1
 xl13 ck htd vss vss vddl vddl htq sky130_fd_sc_hd__dfxtp_1
 xl14 ck j0 vss vss vddl vddl dclkq sky130_fd_sc_hd__dfxtp_1
 
-* RZ windows: identical flops with equal loads, both edges from clk rising edges
-* The flops drive the windows directly: a kit buffer after them (two more hvt stages) made the
-* width move 400 ps/V at ss_cold.
-xl15 ck j0 vss vss vddl vddl wb sky130_fd_sc_hd__dfxtp_4
-xl16 ck j1 vss vss vddl vddl wt sky130_fd_sc_hd__dfxtp_4
+* window phases into dacdec: high in the phase before each window and its first half
+xl15 j0 vss vss vddl vddl jb sky130_fd_sc_hd__buf_2
+xl16 j1 vss vss vddl vddl jt sky130_fd_sc_hd__buf_2
 
 * comparator and hold-latch clocks into core
 xl17 ckbq vss vss vddl vddl ckb sky130_fd_sc_hd__buf_4

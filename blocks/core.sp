@@ -9,10 +9,4 @@ xqt vdd vss vddl ib_qt stp stn ckt ht qt1 qt0 quant
 * 15 uA a unit from vgz (the 20 uA line diode scaled, same stack): 2 x 15 uA x 10 kohm = 0.3 V
 xza vdd vss vddl vgz qb0 zp zn dac_cell w=16.36 l=0.5
 xzb vdd vss vddl vgz qb1 zp zn dac_cell w=16.36 l=0.5
-
-* wire estimates: held codes to the Z drivers and out of the core
-cw1 qb0 vss 5f
-cw2 qb1 vss 5f
-cw3 qt0 vss 3f
-cw4 qt1 vss 3f
 .ends core

@@ -1,11 +1,11 @@
 * DAC gate lines: vgz for Z's units, vgi for the integrators' units, both referenced to vdd
-.subckt dacbias vdd vss pd ib vgi vgz
+* ib is the sunk 20 uA line (Z's diode and the local tails), ip the sourced 20 uA line that sets the
+* integrators' units; ok rises once the units' copy on vgi has settled.
+.subckt dacbias vdd vss pd ib ip vgi vgz ok
 
-* pd inverter
-xl1 pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xl2 pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xl1 pd vss vss vdd vdd pdb sky130_fd_sc_hd__inv_1
 
-* line diode, built as Z's unit stack (l 0.5) so that Z mirrors it directly: 20 uA
+* line diode, built as Z's unit stack (l 0.5) so that Z mirrors it directly
 xt1 m1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=21.5 l=0.5 ad=6.24 as=6.24 pd=43.6 ps=43.6
 xm1 ib ib m1 vdd sky130_fd_pr__pfet_01v8 w=57.3 l=0.5 ad=16.6 as=16.6 pd=115.2 ps=115.2
 
@@ -13,74 +13,87 @@ xm1 ib ib m1 vdd sky130_fd_pr__pfet_01v8 w=57.3 l=0.5 ad=16.6 as=16.6 pd=115.2 p
 xr1 ib vgz vss sky130_fd_pr__res_high_po_0p35 l=50
 xc1 vgz vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* nfet line: a copy of the line into a long diode in weak inversion (20 uA), so that its
-* sinks stay saturated with 0.1 V across them
-xt2 m2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=21.5 l=0.5 ad=6.24 as=6.24 pd=43.6 ps=43.6
-xm2 nc ib m2 vdd sky130_fd_pr__pfet_01v8 w=57.3 l=0.5 ad=16.6 as=16.6 pd=115.2 ps=115.2
-* cascode on vr, which rides on vdd: the copy's Vsd stays put under supply ripple
-xm23 nb vr nc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm3 nb nb vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=128.6 ps=128.6
+* nfet reference: ip into a wide-swing cascoded diode, ten units of the replica's sink
+* R_c (12 kohm) puts the cascode gate 0.25 V above the diode gate
+xr2 ip nk vss sky130_fd_pr__res_high_po_0p35 l=13
+xm3c nk ip nd vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3 nd nk vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=4 m=10 mult=10 ad=1.86 as=1.86 pd=13.4 ps=13.4
 
-* replica of the integrators' unit at 2 uA (w 9.5 of the unit stack), diode-connected;
-* vr sits about 0.13 V above vss at ss_cold
+* replica of the integrators' unit stack at 2 uA
+* w 9.5, not 29.58/3.08: the kit's width offset makes a narrow stack 1.3% stronger per um
 xt3 mr vr vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=20 ad=2.76 as=2.76 pd=19.6 ps=19.6
-xm4 vr vr mr vdd sky130_fd_pr__pfet_01v8 w=25.33 l=20 ad=7.35 as=7.35 pd=51.3 ps=51.3
-xm5 vr nb vss vss sky130_fd_pr__nfet_01v8 w=6.9 l=4 ad=2 as=2 pd=14.4 ps=14.4
+xm4 d vr mr vdd sky130_fd_pr__pfet_01v8 w=25.33 l=20 ad=7.35 as=7.35 pd=51.3 ps=51.3
+* diodes give the channel charge a path when vr moves: a pfet-only node would be pulled below ground
+xd1 vss d sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xd2 vss mr sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+* steering switch's stand-in, off in power-down (L 0.3 for its leakage there)
+xs19 x pd d vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* sink at the true ratio, one unit of the diode
+xm5c x ip n5 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5 n5 nk vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=4 ad=1.86 as=1.86 pd=13.4 ps=13.4
 
-* replica wake-up: 2 uA would take microseconds to bring its 5 pF gate down, so xs1 pulls vr
-* down until a single-device sense copy (fast, unlike the stack) carries 1.4 uA, about 100 mV
-* above the final level; the replica settles the rest itself
-xl20 sc vr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* cascode: the sense's large gate charge would otherwise drag vs down as vr falls
-xl22 vs vss sc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl21 vs nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-* kr = not (vs or pd)
-xl3 kr vs kn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4 kn pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl5 kr vs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xl6 kr pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs1 vr kr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* replica loop: x integrates the replica's error current, the follower drives the replica gate.
+* The follower lifts the replica's drain off the gate line, so the sink keeps 0.5 V or more.
+* Compensation: 1.15 pF with a 120 kohm zero resistor at x; 64 to 83 deg over the corners.
+xr5 x xg vss sky130_fd_pr__res_high_po_0p35 l=1
+xm7 vdd xg vr vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr3 vr rf vss sky130_fd_pr__res_high_po_0p35 l=18
+xs13 rf pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr4 x xz vss sky130_fd_pr__res_high_po_0p35 l=130
+xc2 xz vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
-* vgi buffer: current-mirror OTA, 20 uA tail, gain 4 into the line (0.8 mS, 0.17 us on the
-* units' 135 pF), vgi its only slow node; long mirrors keep its offset near 1 mV
+* vgi buffer: current-mirror OTA, 20 uA tail, gain 8 into the units' 135 pF
+* The pull-down is w 320 at L 1, in weak inversion, so it stays saturated with vgi at 0.1 V.
 xt5 m5 ib vdd vdd sky130_fd_pr__pfet_01v8 w=21.5 l=0.5 ad=6.24 as=6.24 pd=43.6 ps=43.6
 xm6 ot ib m5 vdd sky130_fd_pr__pfet_01v8 w=57.3 l=0.5 ad=16.6 as=16.6 pd=115.2 ps=115.2
-xm7 od vgi ot ot sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xm8 oe vr ot ot sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xm9 od od vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xm15 oe oe vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xm16 vgi oe vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.6 as=18.6 pd=128.6 ps=128.6
-xm17 op od vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xm18 op op vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xm19 vgi op vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.6 as=18.6 pd=128.6 ps=128.6
+xm8 od vgi ot ot sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xm9 oe vr ot ot sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xm10 od od vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm11 oe oe vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm12 vgi oe vss vss sky130_fd_pr__nfet_01v8 w=320 l=1 ad=92.8 as=92.8 pd=640.6 ps=640.6
+xm13 op od vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xm14 op op vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xm15 vgi op vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=2 ad=37.1 as=37.1 pd=256.6 ps=256.6
+xc3 vgi vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* line wake-up: pulls vgi down hard while it is more than about 25 mV above vr (mirror
-* ratio 2.5), through two inverters so that the pull-down is fully on or off
+* line wake-up: pulls vgi down hard while it is more than about 10 mV above vr
 xt4 m4 ib vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.5 ad=1.57 as=1.57 pd=11.4 ps=11.4
-xm10 ct ib m4 vdd sky130_fd_pr__pfet_01v8 w=14.3 l=0.5 ad=4.15 as=4.15 pd=29.2 ps=29.2
+xm16 ct ib m4 vdd sky130_fd_pr__pfet_01v8 w=14.3 l=0.5 ad=4.15 as=4.15 pd=29.2 ps=29.2
 xl11 kd vgi ct ct sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl12 k vr ct ct sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl13 kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl14 k kd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xl7 kb k vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xl8 kb k vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xl9 kg kb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xl10 kg kb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xl14 k kd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xl7 k vss vss vdd vdd kb sky130_fd_sc_hd__inv_1
+xl8 kb vss vss vdd vdd kg sky130_fd_sc_hd__inv_1
 xs2 vgi kg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vgi decoupling to vdd (the eight integrator units' own gates add about 130 pF)
-xc3 vgi vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* settled flag: a small copy of the units' stack (xt9, xt11) on vgi against 85% of its share (it trips at
+* 87 to 92% of the units' final current), then about 0.12 us of timer
+xt9 ms vgi vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xt11 cs vgi ms vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xd3 vss cs sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xd4 vss ms sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xs20 s vss cs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm24 s nk vss vss sky130_fd_pr__nfet_01v8 w=1.98 l=4 ad=0.57 as=0.57 pd=4.54 ps=4.54
+xl15 s vss vss vdd vdd sb sky130_fd_sc_hd__inv_1
+xt10 t ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs16 t sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc5 t vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xl16 t vss vss vdd vdd tb sky130_fd_sc_hd__inv_1
+xl17 tb vss vss vdd vdd ok sky130_fd_sc_hd__inv_1
 
-* power-down: both lines and the replica gate at vdd, units off
-xs3 vgz pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs4 ib pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs5 vgi pdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs6 vr pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs7 nb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs8 op pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs9 k pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs11 kg pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* vs starts low, so the replica wake-up runs first and opens the cascode xm23 on vr
-xs12 vs pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* power-down: lines and vgi at vdd, the replica gate at vss (its channel stays formed and its
+* switch is open, so it restarts from the same side as the units' current), sinks off
+xs3 vgz pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4 ib pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs5 vgi pdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs6 vr pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs7 nk pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs8 op pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs9 x pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs10 oe pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs11 ip pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs14 k pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs17 t pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs18 s pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dacbias

@@ -6,7 +6,7 @@ vpd pd 0 0
 vvref vrs 0 1.0
 rvref vrs vref 1k
 cvref vref 0 10p
-x1 vdd 0 pd vref ready l1 l2 l3 l4 l5 l6 bias
+x1 vdd 0 pd vref vdd ready l1 l2 l3 l4 l5 l6 l7 bias
 
 * consumer diodes
 xd1 l1 l1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -15,6 +15,7 @@ xd3 l3 l3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=2
 xd4 l4 l4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xd5 l5 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xd6 l6 l6 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xd7 l7 l7 0 0 sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.6 as=18.6 pd=128.6 ps=128.6
 
 * loop break
 lbreak x1.vr x1.fb 1g

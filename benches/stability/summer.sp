@@ -28,11 +28,11 @@ cx2n x2n 0 0.2p
 x1 vdd 0 pd ib_sum x1p x1n x2p x2n zp zn sbp sbn stp stn summer
 
 * DAC Z at code 0, quantizers tracking
-xdb vdd 0 pd ib_dac vgi vgz dacbias
+xdb vdd 0 pd ib_dac 0 vgi vgz dok dacbias
 cgi vgi vdd 100p
 vsa sa 0 {vdd}
-xza vdd 0 vddl vgz sa zp zn dac_cell w=16.36 l=0.5
-xzb vdd 0 vddl vgz 0 zp zn dac_cell w=16.36 l=0.5
+xza vdd 0 vddl vgz sa 0 zp zn dac_cell w=16.36 l=0.5
+xzb vdd 0 vddl vgz 0 sa zp zn dac_cell w=16.36 l=0.5
 xqb vdd 0 vddl ib_qb sbp sbn 0 0 qb1 qb0 quant
 xqt vdd 0 vddl ib_qt stp stn 0 0 qt1 qt0 quant
 

@@ -1,0 +1,213 @@
+* dac_charge: each integrator unit's charge per RZ window through clkgen, dacdec and dac_cell, the
+* unit joining and the unit leaving outp, at vdd and at vdd -+2.5%
+* Lines from the bias block, vddl from clkgen's header, units into virtual grounds at 0.35 V. Codes
+* come through kit latches on hb and ht; B and T run the same sequence, one window a period:
+* 0 (unswapped), +1, -1, 0 (swapped; at vdd only). clkgen leaves power-down at 2.35 ns; its count
+* starts at clk edge n0 (1 to 3), found from rstb, and window k of B spans edges n0+4k+1 to n0+4k+3 (T one
+* edge later). A window's charge is the unit's outp charge over the period around it.
+vdd vdd 0 {vdd}
+vpdl pdls 0 0
+rpdl pdls pdl 1k
+vpd pds 0 pwl(0 {vdd} 2.3n {vdd} 2.4n 0)
+rpd pds pd 1k
+vvref vrs 0 1.0
+rvref vrs vref 1k
+cvref vref 0 10p
+vclk clks 0 pulse(0 {vdd} 1n 100p 100p 3.025n 6.25n)
+rclk clks clk 50
+
+xb vdd 0 pdl vref ok ready l1 l2 l3 l4 l5 ib ip bias
+xd1 l1 l1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xd2 l2 l2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xd3 l3 l3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xd4 l4 l4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xd5 l5 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+x1 vdd 0 pdl ib ip vgi vgz ok dacbias
+xc vdd 0 pd clk vddl ck rstb ckb hb ckt ht jb jt dclk seqclk qb1 qb0 qt1 qt0 o1 o2 o3 o4 clkgen
+xdb vddl 0 ck rstb jb qb1 qb0 sab sanb sbb sbnb dacdec
+xdt vddl 0 ck rstb jt qt1 qt0 sat sant sbt sbnt dacdec
+cck ckb 0 60f
+cckt ckt 0 60f
+
+* codes: B's data change at 29.2 ns + 25 ns k, T's at 35.4 ns + 25 ns k, clear of every latch
+* window for n0 from 1 to 3
+vqb1 db1 0 pwl(0 0 29.2n 0 29.3n {vdd} 54.2n {vdd} 54.3n 0)
+vqb0 db0 0 pwl(0 {vdd} 54.2n {vdd} 54.3n 0 79.2n 0 79.3n {vdd})
+vqt1 dt1 0 pwl(0 0 35.4n 0 35.5n {vdd} 60.4n {vdd} 60.5n 0)
+vqt0 dt0 0 pwl(0 {vdd} 60.4n {vdd} 60.5n 0 85.4n 0 85.5n {vdd})
+xhb1 db1 hb 0 0 vddl vddl qb1 sky130_fd_sc_hd__dlxtp_1
+xhb0 db0 hb 0 0 vddl vddl qb0 sky130_fd_sc_hd__dlxtp_1
+xht1 dt1 ht 0 0 vddl vddl qt1 sky130_fd_sc_hd__dlxtp_1
+xht0 dt0 ht 0 0 vddl vddl qt0 sky130_fd_sc_hd__dlxtp_1
+
+* the eight integrator units, each outp to its own meter
+vvg vg 0 0.35
+vb1a mb1a 0 0.35
+vb1b mb1b 0 0.35
+vt1a mt1a 0 0.35
+vt1b mt1b 0 0.35
+vb2a mb2a 0 0.35
+vb2b mb2b 0 0.35
+vt2a mt2a 0 0.35
+vt2b mt2b 0 0.35
+xub1a vdd 0 vddl vgi sab sanb mb1a vg dac_cell w=29.58
+xub1b vdd 0 vddl vgi sbb sbnb mb1b vg dac_cell w=29.58
+xut1a vdd 0 vddl vgi sat sant mt1a vg dac_cell w=29.80
+xut1b vdd 0 vddl vgi sbt sbnt mt1b vg dac_cell w=29.80
+xub2a vdd 0 vddl vgi sab sanb mb2a vg dac_cell w=29.94
+xub2b vdd 0 vddl vgi sbb sbnb mb2b vg dac_cell w=29.94
+xut2a vdd 0 vddl vgi sat sant mt2a vg dac_cell w=22.47
+xut2b vdd 0 vddl vgi sbt sbnt mt2b vg dac_cell w=22.47
+* select wire estimates, as in goava
+cw1 sab 0 10f
+cw2 sanb 0 10f
+cw3 sbb 0 10f
+cw4 sbnb 0 10f
+cw5 sat 0 10f
+cw6 sant 0 10f
+cw7 sbt 0 10f
+cw8 sbnt 0 10f
+
+.options method=gear
+.control
+set num_threads=1
+save v(vdd) rstb sab sanb sbt sbnt i(vb1a) i(vb1b) i(vt1a) i(vt1b) i(vb2a) i(vb2b) i(vt2a) i(vt2b)
+op
+let supply = v(vdd)
+set vnom = "$&supply"
+setplot const
+let join = vector(12)
+let leave = vector(12)
+let swap = vector(12)
+let wid = vector(6)
+let edges = vector(3)
+compose scale values 0.975 1 1.025
+setplot op1
+set run = 0
+dowhile $run < 3
+  let vrun = $vnom * const.scale[$run]
+  set vrun = "$&vrun"
+  alterparam vdd = $vrun
+  reset
+  if $run = 1
+    tran 20p 128n 0 200p
+  else
+    tran 20p 106n 0 200p
+  end
+  let th = $vrun / 2
+  meas tran t_rst when v(rstb)=$&th rise=1
+  let n0 = floor((t_rst - 1.05n) / 6.25n) + 1
+  let const.edges[$run] = n0
+  let tb = 1.05n + (n0 + 0.5) * 6.25n
+  let tt = tb + 6.25n
+  * outp charge of each unit over the period around windows 0 (zero) to 3 (swapped zero)
+  let k = 0
+  let kmax = 3 + ($run = 1)
+  dowhile k < kmax
+    let b0 = tb + k * 25n
+    let b1 = b0 + 25n
+    let c0 = tt + k * 25n
+    let c1 = c0 + 25n
+    meas tran qb1a integ i(vb1a) from=$&b0 to=$&b1
+    meas tran qb1b integ i(vb1b) from=$&b0 to=$&b1
+    meas tran qb2a integ i(vb2a) from=$&b0 to=$&b1
+    meas tran qb2b integ i(vb2b) from=$&b0 to=$&b1
+    meas tran qt1a integ i(vt1a) from=$&c0 to=$&c1
+    meas tran qt1b integ i(vt1b) from=$&c0 to=$&c1
+    meas tran qt2a integ i(vt2a) from=$&c0 to=$&c1
+    meas tran qt2b integ i(vt2b) from=$&c0 to=$&c1
+    let q = vector(8)
+    let q[0] = qb1a
+    let q[1] = qb1b
+    let q[2] = qb2a
+    let q[3] = qb2b
+    let q[4] = qt1a
+    let q[5] = qt1b
+    let q[6] = qt2a
+    let q[7] = qt2b
+    if k = 0
+      let qz = q
+    end
+    if k = 1
+      let qp = q
+    end
+    if k = 2
+      let qm = q
+    end
+    if k = 3
+      let qs = q
+    end
+    if k = 2
+      let qs = q
+    end
+    let k = k + 1
+  end
+  * per DAC (int1 B, int2 B, int1 T, int2 T): unit b joins on +1, unit a leaves on -1, both swap
+  let d = 0
+  dowhile d < 4
+    let a = 2 * d
+    let b = a + 1
+    let idx = 4 * $run + d
+    let const.join[$&idx] = (qp[$&b] - qz[$&b]) / 1f
+    let const.leave[$&idx] = (qz[$&a] - qm[$&a]) / 1f
+    let const.swap[$&idx] = ((qs[$&a] + qs[$&b]) - (qz[$&a] + qz[$&b])) / 1f
+    let d = d + 1
+  end
+  * unit pulse widths at the select pairs: B's unit a in window 2 (-1), T's unit b in window 1 (+1)
+  let w2 = tb + 50n
+  let w1 = tt + 25n
+  meas tran a0 when v(sab)=v(sanb) fall=1 from=$&w2
+  meas tran a1 when v(sab)=v(sanb) rise=1 from=$&a0
+  meas tran e0 when v(sbt)=v(sbnt) rise=1 from=$&w1
+  meas tran e1 when v(sbt)=v(sbnt) fall=1 from=$&e0
+  let ia = 2 * $run
+  let ib = ia + 1
+  let const.wid[$&ia] = (a1 - a0) / 1p
+  let const.wid[$&ib] = (e1 - e0) / 1p
+  let next = $run + 1
+  set run = "$&next"
+end
+
+setplot const
+let j = join
+let l = leave
+let level = 0
+let swz = 0
+let ppv = 0
+let dv = 0.05 * $vnom
+let d = 0
+dowhile d < 4
+  let n = 4 + d
+  let h = 8 + d
+  let lv = abs(j[$&n] - l[$&n]) / ((j[$&n] + l[$&n]) / 2) * 100
+  let sw = abs(swap[$&n]) / j[$&n] * 100
+  let pj = abs(j[$&h] - j[$&d]) / j[$&n] / dv * 100
+  let pl = abs(l[$&h] - l[$&d]) / l[$&n] / dv * 100
+  let level = max(level, lv)
+  let swz = max(swz, sw)
+  let ppv = max(ppv, max(pj, pl))
+  let d = d + 1
+end
+let n0 = edges[1]
+let jn = j[4]
+let ln = l[4]
+let wa = wid[2]
+let wb = wid[3]
+let wdiff = abs(wa - wb)
+let sa = abs(wid[4] - wid[0]) / dv
+let sb = abs(wid[5] - wid[1]) / dv
+echo "wake_edges = $&n0"
+echo "int1_b_join_fc = $&jn"
+echo "int1_b_leave_fc = $&ln"
+echo "level_err_pct = $&level"
+echo "swap_zero_err_pct = $&swz"
+echo "charge_pct_per_v = $&ppv"
+echo "unit_a_width_ps = $&wa"
+echo "unit_b_width_ps = $&wb"
+echo "win_diff_ps = $&wdiff"
+echo "unit_a_ps_per_v = $&sa"
+echo "unit_b_ps_per_v = $&sb"
+let sab = max(sa, sb)
+echo "unit_ps_per_v = $&sab"
+.endc
+.end
