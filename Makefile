@@ -3,9 +3,9 @@ CONFIG  := signoff/goava.toml
 CORNER  ?= tt
 BENCHES := loop critpath psrr stability startup
 
-.PHONY: all tables model rtl test signoff $(BENCHES)
+.PHONY: all tables model rtl layout test signoff $(BENCHES)
 
-all: model rtl
+all: model rtl layout
 
 tables:
 	python3 sizing/gmid.py
@@ -23,6 +23,9 @@ build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 build/rtl/wake_seq.json: rtl/wake_seq.sv
 	mkdir -p build/rtl
 	yosys -q -p "read_slang $<; synth -top wake_seq; write_json $@"
+
+layout:
+	python3 layout/core.py build/layout/core.gds
 
 test:
 	python3 -m pytest -q tests
