@@ -8,7 +8,7 @@ vddl vddl 0 {vdd}
 vpd pd 0 0
 
 * bias lines: 20 uA each as vref/R_ref, so that they scale with the kit's R as the bias block's do;
-* DAC Z's gate line from dacbias
+* DAC Z's gate line from dacbias, which also takes the sourced line of the integrators' units
 vref ref 0 1.0
 xrref ref rr 0 sky130_fd_pr__res_high_po_0p69 l=105
 vrr rr 0 0
@@ -16,7 +16,8 @@ fis ib_sum 0 vrr 1
 fqb ib_qb 0 vrr 1
 fqt ib_qt 0 vrr 1
 fdc ib_dac 0 vrr 1
-xdb vdd 0 pd ib_dac vgi vgz dacbias
+fdp 0 ip_dac vrr 1
+xdb vdd 0 pd ib_dac ip_dac vgi vgz dok dacbias
 cgi vgi vdd 100p
 
 * integrator states through 100 ohm and 0.2 pF, standing in for the op-amp outputs:
@@ -67,11 +68,22 @@ let tfin = tedge + 6.2e-9
 meas tran st_final find st at=$&tfin
 meas tran st_before find st at=$&tedge
 meas tran sb_at_edge find sb at=$&tedge
-meas tran qb_before find v(qb0) at=$&tedge
-meas tran qb_after find v(qb1) at=$&tfin
+meas tran qb1_before find v(qb1) at=$&tedge
+meas tran qb0_before find v(qb0) at=$&tedge
+meas tran qb1_after find v(qb1) at=$&tfin
+meas tran qb0_after find v(qb0) at=$&tfin
 let err = abs(st - st_final)
 meas tran tsettle when err=0.075 cross=last from=$&tedge to=$&tfin
 let delay = (tsettle - tedge)*1e9
 echo "delay_ns = $&delay"
+* The delay counts only if B went from -1 to +1 and sT stepped by two codes of Z: the summer
+* rows allow 0.288 V a code, so a step under 0.576 V is short (a 0 from B would halve it).
+let code_before = (qb1_before gt half) + (qb0_before gt half) - 1
+let code_after = (qb1_after gt half) + (qb0_after gt half) - 1
+let st_step_v = abs(st_final - st_before)
+let critpath_flag = (code_before ne -1) or (code_after ne 1) or (st_step_v lt 0.576)
+echo "b_code_after = $&code_after"
+echo "st_step_v = $&st_step_v"
+echo "critpath_flag = $&critpath_flag"
 .endc
 .end

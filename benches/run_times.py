@@ -2,6 +2,8 @@
 
 A run's time is taken from its folder: from the netlist that signoff writes first to the last file written.
 Where a corner has several runs (temperature ends, mismatch samples), the longest is given with their count.
+Below the table come the sum of all runs' times (the CPU time a one-core machine would need) and the
+whole run's span, from the first run's start to the last run's end.
 """
 
 import re
@@ -11,30 +13,67 @@ from pathlib import Path
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
-def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/goava/spec")
+def span(run):
+    """Start and end of one run folder, in seconds since the epoch."""
+    files = [path.stat().st_mtime for path in run.rglob("*") if path.is_file()]
+    if not files:
+        raise ValueError(f"{run} holds no file")
+    start = (run / "cells.spice").stat().st_mtime if (run / "cells.spice").exists() else min(files)
+    return start, max(files)
+
+
+def run_times(folder):
+    """{bench: {corner: [(start, end), ...]}} for every run folder under folder."""
+    folder = Path(folder)
     if not folder.is_dir():
-        sys.exit(f"run_times: no run folders in {folder}")
-    print("| bench | " + " | ".join(CORNERS) + " |")
-    print("|---|" + "---|" * len(CORNERS))
+        raise ValueError(f"no run folders in {folder}")
+    found = {}
     for bench in sorted(path for path in folder.iterdir() if path.is_dir()):
+        runs = {}
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            corner = next((name for name in CORNERS if re.fullmatch(rf"{name}(_.*)?", run.name)), None)
+            if corner is None:
+                raise ValueError(f"{run}: a run folder of no known corner")
+            runs.setdefault(corner, []).append(span(run))
+        if runs:
+            found[bench.name] = runs
+    if not found:
+        raise ValueError(f"no run folders in {folder}")
+    return found
+
+
+def shown(seconds):
+    return f"{seconds / 60:.1f} min" if seconds >= 60 else f"{seconds:.0f} s"
+
+
+def table(found):
+    lines = ["| bench | " + " | ".join(CORNERS) + " | all runs |", "|---|" + "---|" * (len(CORNERS) + 1)]
+    for bench, runs in found.items():
         cells = []
         for corner in CORNERS:
-            times = []
-            for run in bench.iterdir():
-                if run.is_dir() and re.fullmatch(rf"{corner}(_.*)?", run.name):
-                    files = [path.stat().st_mtime for path in run.rglob("*") if path.is_file()]
-                    start = (run / "cells.spice").stat().st_mtime if (run / "cells.spice").exists() else min(files)
-                    times.append(max(files) - start)
+            times = [end - start for start, end in runs.get(corner, [])]
             if not times:
                 cells.append("-")
             elif len(times) == 1:
-                cells.append(f"{times[0] / 60:.1f} min" if times[0] >= 60 else f"{times[0]:.0f} s")
+                cells.append(shown(times[0]))
             else:
-                longest = max(times)
-                shown = f"{longest / 60:.1f} min" if longest >= 60 else f"{longest:.0f} s"
-                cells.append(f"{shown} (longest of {len(times)})")
-        print(f"| {bench.name} | " + " | ".join(cells) + " |")
+                cells.append(f"{shown(max(times))} (longest of {len(times)})")
+        total = sum(end - start for spans in runs.values() for start, end in spans)
+        lines.append(f"| {bench} | " + " | ".join(cells) + f" | {shown(total)} |")
+    spans = [pair for runs in found.values() for pairs in runs.values() for pair in pairs]
+    total = sum(end - start for start, end in spans)
+    whole = max(end for _, end in spans) - min(start for start, _ in spans)
+    lines += ["", f"Sum of all bench run times: {total / 60:.1f} min.",
+              f"Whole run, first start to last end: {whole / 60:.1f} min."]
+    return lines
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/goava/spec")
+    try:
+        print("\n".join(table(run_times(folder))))
+    except (OSError, ValueError) as error:
+        sys.exit(f"run_times: {error}")
 
 
 if __name__ == "__main__":

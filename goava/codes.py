@@ -8,7 +8,7 @@ import dataclasses
 
 import numpy as np
 
-from goava.records import RecordError, read_columns
+from goava.records import RecordError, read_columns, rising_time
 
 COLUMNS = ("time", "dclk", "dout_b1", "dout_b0", "dout_t1", "dout_t0", "valid")
 
@@ -31,10 +31,7 @@ def crossings(time, wave, level, rising=True):
 
 
 def read_record(path, vdd):
-    data = read_columns(path, len(COLUMNS), minimum_rows=16)
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise RecordError(f"{path}: time does not rise")
+    data = rising_time(read_columns(path, len(COLUMNS), minimum_rows=16), path)
     if np.any(data[:, 1:] < -0.3 * vdd) or np.any(data[:, 1:] > 1.3 * vdd):
         raise RecordError(f"{path}: a pin lies outside the supply range, so the record is not one of pin voltages")
     return data

@@ -20,3 +20,12 @@ def read_columns(path, columns, minimum_rows=1):
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path}: a value is not finite")
     return data
+
+
+def rising_time(data, path):
+    """data with rows of a repeated time dropped (ngspice writes steps below its printed precision as
+    equal times); a time that falls means a garbled record."""
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise RecordError(f"{path}: time does not rise")
+    return data[np.concatenate([[True], step > 0])]

@@ -120,3 +120,117 @@ def predicted_mean(loop, dc, skip, count, rc_scale=1.0):
     """Mean code of `count` samples after `skip`, from integrators released out of reset."""
     run = simulate(loop, (skip + count) // 2 + 1, dc=dc, rc_scale=rc_scale)
     return float(run.codes[skip:skip + count].mean())
+
+
+# The loop from an arbitrary release, open (replay) or closed
+
+DC, CODE_B, CODE_T, ONE = 2, 3, 4, 5
+SEGMENTS = ((0.0, 0.5, 0, 0), (0.5, 1.0, 1, 0), (1.0, 1.5, 1, 1), (1.5, 2.0, 0, 1))
+
+
+@dataclasses.dataclass
+class Release:
+    """Where a run leaves reset: `phase` in Ts after the B sample of the block it falls in (0 <= phase < 2),
+    the integrators' states then (code units), and the codes of that block decided before it."""
+
+    phase: float = 0.0
+    state: tuple = (0.0, 0.0)
+    code_b: float = 0.0
+    code_t: float = 0.0
+
+
+class _Propagator:
+    """Transition matrices over [x1, x2, dc, v_B, v_T, 1] for spans of one DAC state."""
+
+    def __init__(self, loop, rc_scale, forcing):
+        rate = 1.0 / rc_scale
+        self.loop = loop
+        self.system = np.zeros((6, 6))
+        self.system[:2, :2] = loop.a * rate
+        self.system[X1, DC] = loop.k_in1 * rate
+        self.system[X2, DC] = loop.k_in2 * rate
+        self.system[:2, ONE] = forcing
+        self.rate = rate
+        self.cache = {}
+
+    def __call__(self, span, on_b, on_t):
+        key = (round(span, 12), on_b, on_t)
+        if key not in self.cache:
+            phase = self.system.copy()
+            phase[:2, CODE_B] = -self.loop.b_b * self.rate * on_b
+            phase[:2, CODE_T] = -self.loop.b_t * self.rate * on_t
+            self.cache[key] = expm(phase * span)
+        return self.cache[key]
+
+
+def run_from(loop, blocks, release=Release(), dc=0.0, rc_scale=1.0, codes=None, quantizer=quantize,
+             forcing=(0.0, 0.0)):
+    """The loop from a release inside block 0 for `blocks` blocks; returns (codes, y), each B, T, B, T, ...
+
+    With `codes` (B, T, B, T, ... from block 0 on) the loop is open: every code is taken from them, as in a
+    replay of a transistor run. Without, the quantizer decides every sample after the release. Samples
+    before the release read nan in y. `forcing` adds a constant to x1' and x2' (code units per Ts).
+    """
+    if not 0.0 <= release.phase < 2.0:
+        raise ValueError(f"release phase {release.phase} lies outside one block (0 to 2 Ts)")
+    if codes is not None and len(codes) < 2 * blocks:
+        raise ValueError(f"{len(codes)} codes for {blocks} blocks")
+    step = _Propagator(loop, rc_scale, np.asarray(forcing, dtype=float))
+    state = np.zeros(6)
+    state[:2] = release.state
+    state[DC], state[ONE] = dc, 1.0
+    state[CODE_B], state[CODE_T] = release.code_b, release.code_t
+    if codes is not None:
+        state[CODE_B], state[CODE_T] = codes[0], codes[1]
+    out = np.full(2 * blocks, np.nan)
+    decided = np.empty(2 * blocks)
+    decided[0], decided[1] = state[CODE_B], state[CODE_T]
+    position = release.phase
+    for n in range(blocks):
+        for index, at in ((2 * n, 0.0), (2 * n + 1, HALF)):
+            if position > at:
+                continue
+            if at > position:
+                state = step(at - position, 0, 0) @ state
+                position = at
+            if index % 2 == 0:
+                y = loop.c_b * state[X2]
+                slot = CODE_B
+            else:
+                y = loop.c @ state[:2] - loop.z * state[CODE_B]
+                slot = CODE_T
+            out[index] = y
+            state[slot] = codes[index] if codes is not None else quantizer(y)
+            decided[index] = state[slot]
+        for start, end, on_b, on_t in SEGMENTS[1:]:
+            if position < end:
+                state = step(end - max(position, start), on_b, on_t) @ state
+                position = end
+        position = 0.0
+    return decided, out
+
+
+def forcing_dc_gains(loop, rc_scale=1.0, blocks=400):
+    """Mean code per unit constant forcing of x1' and of x2' (code units per Ts), quantizer taken as linear."""
+    gains = []
+    for forcing in ((1.0, 0.0), (0.0, 1.0)):
+        codes, _ = run_from(loop, blocks, rc_scale=rc_scale, quantizer=linear, forcing=forcing)
+        gains.append(float(codes[-2:].mean()))
+    return gains
+
+
+def one_block(loop, state, code_b, code_t, dc, rc_scale=1.0, offset=0.0):
+    """x1, x2 one block (2 Ts) on, from `state` at `offset` Ts after a block's B sample, with that
+    block's codes; no pulse runs in the first half-Ts, so 0 <= offset < 0.5."""
+    if not 0.0 <= offset < HALF:
+        raise ValueError(f"offset {offset} lies outside the first half-Ts of a block")
+    step = _Propagator(loop, rc_scale, np.zeros(2))
+    vector = np.zeros(6)
+    vector[:2] = state
+    vector[DC], vector[CODE_B], vector[CODE_T], vector[ONE] = dc, code_b, code_t, 1.0
+    vector = step(HALF - offset, 0, 0) @ vector
+    for start, end, on_b, on_t in SEGMENTS[1:]:
+        vector = step(end - start, on_b, on_t) @ vector
+    if offset > 0:
+        vector = step(offset, 0, 0) @ vector
+    return vector[:2]

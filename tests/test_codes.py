@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from goava.codes import after_valid, read_record, sample
+from goava.codes import after_valid, first_valid, read_record, sample
 from goava.records import RecordError
 
 VDD = 1.8
@@ -113,3 +113,49 @@ def test_bad_thermometer_code_is_flagged_at_its_sample():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(RecordError):
         read_record(tmp_path / "absent.txt", VDD)
+
+
+def interleaved(b, t):
+    pairs = np.empty(2 * len(b))
+    pairs[0::2], pairs[1::2] = b, t
+    return pairs
+
+
+@pytest.mark.parametrize("valid_period", [7, 10])
+@pytest.mark.parametrize("skip, count", [(0, 40), (6, 30), (64, 256)])
+def test_samples_after_valid_are_exactly_the_known_ones(valid_period, skip, count):
+    # codes with no period: any offset, factor or skipped skip reads other values
+    rng = np.random.default_rng(3 + valid_period)
+    b, t = rng.integers(-1, 2, 200), rng.integers(-1, 2, 200)
+    found = sample(record(b, t, valid_period=valid_period), VDD)
+    # valid rises at the start of period v; the first rise after it (6.25 ns into period v) reads the
+    # pair that record() gives index v
+    assert first_valid(found) == 2 * valid_period
+    expected = interleaved(b, t)[2 * valid_period + skip:2 * valid_period + skip + count]
+    assert np.array_equal(after_valid(found, skip, count), expected)
+    values = np.arange(len(found.codes))
+    assert np.array_equal(after_valid(found, skip, count, values),
+                          np.arange(2 * valid_period + skip, 2 * valid_period + skip + count))
+
+
+def test_valid_rising_just_before_a_dclk_rise_counts_that_rise():
+    b, t = np.arange(60) % 3 - 1, (np.arange(60) * 7) % 3 - 1
+    data = record(b, t, valid_period=10 ** 6)
+    time = data[:, 0]
+    data[:, 6] = np.where(time >= 12 * PERIOD + 6.0e-9, VDD, 0.0)
+    found = sample(data, VDD)
+    assert first_valid(found) == 24
+    assert after_valid(found, 0, 2)[0] == b[12] and after_valid(found, 0, 2)[1] == t[12]
+
+
+def test_repeated_times_are_dropped_and_falling_time_fails(tmp_path):
+    data = record(np.zeros(10), np.zeros(10))
+    doubled = np.insert(data, 40, data[39], axis=0)
+    path = tmp_path / "codes.txt"
+    np.savetxt(path, doubled)
+    assert len(read_record(path, VDD)) == len(data)
+    swapped = data.copy()
+    swapped[[40, 41]] = swapped[[41, 40]]
+    np.savetxt(path, swapped)
+    with pytest.raises(RecordError):
+        read_record(path, VDD)
