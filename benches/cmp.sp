@@ -28,7 +28,7 @@ xk2 ck1 0 0 vddl vddl ck sky130_fd_sc_hd__inv_4
 xk3 hos 0 0 vddl vddl ho1 sky130_fd_sc_hd__inv_2
 xk4 ho1 0 0 vddl vddl hold sky130_fd_sc_hd__inv_4
 
-x1 vdd 0 vddl ib inp inn ck hold q1 q0 quant
+x1 vdd 0 vddl ib inp inn ck hold q1 q0 q1n q0n quant
 * launch flop, DAC decoder and wire
 cq1 q1 0 20f
 cq0 q0 0 20f

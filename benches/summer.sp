@@ -45,8 +45,8 @@ xza vdd 0 vddl vgz sel seln zp zn dac_cell w=16.36 l=0.5
 xzb vdd 0 vddl vgz sel seln zp zn dac_cell w=16.36 l=0.5
 
 * loads: both quantizers, tracking (clocks low)
-xqb vdd 0 vddl ib_qb sbp sbn 0 0 qb1 qb0 quant
-xqt vdd 0 vddl ib_qt stp stn 0 0 qt1 qt0 quant
+xqb vdd 0 vddl ib_qb sbp sbn 0 0 qb1 qb0 qb1n qb0n quant
+xqt vdd 0 vddl ib_qt stp stn 0 0 qt1 qt0 qt1n qt0n quant
 
 .control
 save all

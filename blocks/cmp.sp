@@ -1,5 +1,5 @@
 * comparator: nfet preamplifier, tipping track-and-latch, clocked hold latch
-.subckt cmp vdd vss vddl inp inn nb nl ck hold q
+.subckt cmp vdd vss vddl inp inn nb nl ck hold q qn
 
 * preamplifier from vdd, 2 x 20 uA: gm/ID 14 at 3.3 uA/um (gmid_nfet_tt.csv, L 0.3),
 * 1.8 um2 a side for 2.5 mV sigma; gain about 5 into 20 kohm
@@ -29,29 +29,29 @@ xl18 lb la vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xs2 la ck vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs3 lb ck vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* decision sensing: a node that falls is a decision, the track level reads as none
+* decision sensing: a node that falls is a decision, the track level reads as none;
+* pfets at 1.68 drive the set pair's gate (w 3) in 0.2 ns at ss_cold
 xl1 sa la vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xl2 sa la vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xl2 sa la vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xl3 sb lb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xl4 sb lb vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xl4 sb lb vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
-* hold latch: set or reset only while hold is high and a decision has been made
-xl5 hb hold hn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl6 hn1 sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl7 hq hold hn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl8 hn2 sa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* weak storage pair
+* hold latch: set or reset only while hold is high and a decision has been made.
+* Set pairs at w 3: two in series still sink about three times what a storage pfet sources.
+xl5 hb hold hn1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl6 hn1 sb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl7 hq hold hn2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl8 hn2 sa vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* storage pair; its pfets alone lift the node that was not pulled down, which drives qn or q.
+* At 0.42/0.3 that node rose 2 ns after the other fell (ss_cold, extracted), at 0.84/0.15 0.5 ns.
 xl9 hq hb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xl10 hq hb vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xl10 hq hb vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xl11 hb hq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xl12 hb hq vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* output buffer: q = in > 0, about 20 fF of load
-xl13 q hb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl14 q hb vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire estimates
-cw1 da vss 3f
-cw2 db vss 3f
-cw3 la vss 2f
-cw4 lb vss 2f
+xl12 hb hq vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+* output buffers, one on each latch node so that both nodes carry the same load:
+* q = in > 0 and its complement qn, each into about 60 fF of wire and DAC driver
+xl13 q hb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl14 q hb vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl19 qn hq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl20 qn hq vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends cmp

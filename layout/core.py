@@ -764,18 +764,18 @@ def cmp_block(subs):
             [p.m("xs1", 2, slot=4.4), p.m("xm6", wmax=10)]),
         Row("p", [p.m(n, body="vddl", slot=4.4) for n in ("xs4", "xs5", "xl17", "xl18", "xs2",
                                                           "xs3", "xl2", "xl4", "xl10", "xl12",
-                                                          "xl14")], body="vddl"),
-        Row("n", [p.m(n) for n in ("xl5", "xl6", "xl7", "xl8", "xl9", "xl11", "xl13")]),
+                                                          "xl14", "xl20")], body="vddl"),
+        Row("n", [p.m(n) for n in ("xl5", "xl6", "xl7", "xl8", "xl9", "xl11", "xl13", "xl19")]),
     ]
     channels = [
         ["inp", "inn", "nb", "vss"],
         ["pt", "da", "db", "lt", "nl", "ck", "vss"],
         ["a4", "a5", "la", "lb", "ln", "sa", "sb", "ck", "vddl", "vss"],
-        ["hq", "hb", "q", "sa", "sb", "vddl", "hold", "hn1", "hn2", "vss"],
+        ["hq", "hb", "q", "qn", "sa", "sb", "vddl", "hold", "hn1", "hn2", "vss"],
         [],
     ]
     ports = {"inp": "b", "inn": "b", "da": "b", "db": "b", "vss": "b", "nb": "b", "nl": "b",
-             "q": "t", "ck": "t", "hold": "t", "vddl": "t"}
+             "q": "t", "qn": "t", "ck": "t", "hold": "t", "vddl": "t"}
     return Block("cmp", ports, rows, channels)
 
 
@@ -797,27 +797,31 @@ def quant_block(subs, cmp):
     between them and the threshold and load resistors under them; bias above; a substrate
     guard ring around it all. Inputs at the bottom, held codes and clocks at the top."""
     p = Parts(flatten(subs, "quant"))
-    sinks = Block("qsinks", {"gp1": "b", "gn0": "b", "nb": "b", "vss": "b"},
-                  [Row("n", [p.m("xi1"), p.m("xi4")])], [["gp1", "gn0", "nb", "vss"], []])
+    sinks = Block("qsinks", {"gp1": "b", "gn0": "b", "nb": "b", "nbc": "b", "vss": "b"},
+                  [Row("n", [p.m("xi1c"), p.m("xi1"), p.m("xi4"), p.m("xi4c")])],
+                  [["gp1", "si1", "gn0", "si4", "nb", "nbc", "vss"], []])
     c1 = cmp.item(inst_map(subs, "quant", "xc1", ("da", "db")), mirror=True)
     c0 = cmp.item(inst_map(subs, "quant", "xc0", ("da", "db")))
     res = [p.r(["xc1.xr1"]), p.r(["xc1.xr2"]), p.r(["xr1"]), p.r(["xr2"]),
            p.r(["xr4"]), p.r(["xr3"]), p.r(["xc0.xr2"]), p.r(["xc0.xr1"])]
     middle = c1.width + 2.0 + sinks.width / 2 - sum(r.width for r in res) / 2
     rows = [
-        Row("r", [Item("gap", middle, 0.0, 1.0, [], lambda geo, ox, oy: None)] + res, gap=0.0),
+        Row("r", [Item("gap", middle, 0.0, 1.0, [], lambda geo, ox, oy: None)] + res +
+            [p.r(["xr5"])], gap=0.0),
         Row("b", [c1, sinks.item(), c0], gap=2.0),
         Row("n", [p.m("xd2", 10), p.m("xd4", 10)]),
         Row("p", [p.m(n, 12, body="vdd") for n in ("xd1", "xd0", "xd3")], body="vdd"),
     ]
     channels = [
         ["inp", "inn", "vdd"],
-        ["xc1.da", "xc1.db", "gp1", "gn1", "gn0", "gp0", "xc0.db", "xc0.da", "nb", "nl", "vss"],
-        ["q1", "q0", "ck", "hold", "vddl", "nb", "nl", "vss"],
-        ["nb", "nl", "ib", "vdd"],
+        ["xc1.da", "xc1.db", "gp1", "gn1", "gn0", "gp0", "xc0.db", "xc0.da", "nb", "nbc", "nl",
+         "vss"],
+        ["q1", "q0", "q1n", "q0n", "ck", "hold", "vddl", "nb", "nl", "vss"],
+        ["nb", "nbc", "nl", "ib", "vdd"],
         [],
     ]
-    ports = {"inp": "b", "inn": "b", "q1": "t", "q0": "t", "ck": "t", "hold": "t", "vddl": "t",
+    ports = {"inp": "b", "inn": "b", "q1": "t", "q0": "t", "q1n": "t", "q0n": "t", "ck": "t",
+             "hold": "t", "vddl": "t",
              "vdd": "tb", "vss": "tb", "ib": "tb"}
     return Block("quant", ports, rows, channels, ring=True)
 
@@ -945,13 +949,19 @@ def core_block(subs):
     # DAC Z sits low in its row: its held codes arrive from below, and they are slower to drive
     # than zp and zn
     z.align = "bottom"
+    # the summer's sT spine sits over T's inputs: sT's own load resistors set the critical
+    # path's last time constant, so its wire is the shortest (zp and zn are low-impedance nodes);
+    # the summer's stub lands 2.4 um right of T's, clear of T's own stubs
+    s = summer.item(inst_map(subs, "core", "xsum"))
+    x_t = min(p.x0 for p in qt.pins if p.net == "stp")
+    x_s = min(p.x0 for p in s.pins if p.net == "stp")
     rows = [
         Row("b", [qt, qb, z], gap=2.0, align="top"),
-        Row("b", [Item("gap", qt.width, 0.0, 1.0, [], lambda geo, ox, oy: None),
-                  summer.item(inst_map(subs, "core", "xsum"))], gap=2.0),
+        Row("b", [Item("gap", max(snap(x_t - x_s + 0.4), 0.6), 0.0, 1.0, [],
+                       lambda geo, ox, oy: None), s], gap=2.0),
     ]
     channels = [
-        ["qt0", "qt1", "ckt", "ht", "qb0", "qb1", "ckb", "hb", "vddl", "vss"],
+        ["qt0", "qt1", "qt0n", "qt1n", "ckt", "ht", "qb0", "qb1", "ckb", "hb", "vddl", "vss"],
         ["stp", "vss", "stn", "vdd", "sbp", "pd", "sbn", "ib_sum", "zp", "ib_qt", "zn", "ib_qb",
          "vgz", "x1p", "x1n", "x2p", "x2n"],
         [],

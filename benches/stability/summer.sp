@@ -33,8 +33,8 @@ cgi vgi vdd 100p
 vsa sa 0 {vdd}
 xza vdd 0 vddl vgz sa 0 zp zn dac_cell w=16.36 l=0.5
 xzb vdd 0 vddl vgz 0 sa zp zn dac_cell w=16.36 l=0.5
-xqb vdd 0 vddl ib_qb sbp sbn 0 0 qb1 qb0 quant
-xqt vdd 0 vddl ib_qt stp stn 0 0 qt1 qt0 quant
+xqb vdd 0 vddl ib_qb sbp sbn 0 0 qb1 qb0 qb1n qb0n quant
+xqt vdd 0 vddl ib_qt stp stn 0 0 qt1 qt0 qt1n qt0n quant
 
 * Each loop is opened between its source follower and the amplifier's input (the 0.9 kohm series
 * resistor altered open): 1 GH keeps the DC path, 1 F injects. Loop a holds zn (sT with DAC Z),
