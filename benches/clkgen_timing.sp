@@ -35,7 +35,11 @@ cot1 ot1 0 1p
 cot0 ot0 0 1p
 cseq seqclk 0 10f
 vmload vddl nload 0
-iload nload 0 pulse(0.4m 10.4m 1.1n 0.5n 1.5n 1p 6.25n)
+* The stand-in starts with the logic it stands for, after pd falls: an ideal current source on a
+* vddl whose header is off would pull vddl below ground and draw its 0.4 mA through the header's
+* off channel and the junctions, which no real latch does in power-down.
+iload0 nload 0 pwl(0 0 20.4n 0 20.5n 0.4m)
+iload nload 0 pulse(0 10m 26.1n 0.5n 1.5n 1p 6.25n)
 
 * hold-latch stand-ins: B holds -1; T starts at +1 and toggles to -1 and back every other period
 * from 53 ns, for the launch check (a window only shows with a code of +1 or -1)

@@ -47,10 +47,12 @@ xzb vdd 0 vddl vgz vddl 0 vg vg dac_cell w=16.36 l=0.5
 .save i(vmip) v(vdd) v(vgi) v(vgz) v(ok) i(vmb1a) i(vmb1b) i(vmt1a) i(vmt1b) i(vmb2) i(vmt2) i(vmz)
 .control
 set num_threads=1
-op
+tran 2n 5u 0 10n
+* saturation margins at the end of the run (5 us, vdd back at its mean), settled after wake-up: an
+* operating point with pd low can land in a balanced state of the flag and timers, with the wake-up
+* buffer half on, that no transient reaches
 set width=400
 show m : vds vgs vdsat vth id
-tran 2n 5u 0 10n
 
 * unit currents before the ripple starts (3 us)
 meas tran ib1 avg i(vmb1a) from=2.5u to=3u

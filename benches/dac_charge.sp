@@ -1,8 +1,9 @@
 * dac_charge: each integrator unit's charge per RZ window through clkgen, dacdec and dac_cell, the
-* unit joining and the unit leaving outp, at vdd and at vdd -+2.5%
+* unit joining and the unit leaving outp, at vdd and at vdd stepped 2.5% toward the middle of the
+* specification's range (up from 1.62 V and 1.8 V, down from 1.98 V), so that both runs stay inside it
 * Lines from the bias block, vddl from clkgen's header, units into virtual grounds at 0.35 V. Codes
 * come through kit latches on hb and ht; B and T run the same sequence, one window a period:
-* 0 (unswapped), +1, -1, 0 (swapped; at vdd only). clkgen leaves power-down at 2.35 ns; its count
+* 0, +1, -1, 0 (the zeros of opposite swap state). clkgen leaves power-down at 2.35 ns; its count
 * starts at clk edge n0 (1 to 3), found from rstb, and window k of B spans edges n0+4k+1 to n0+4k+3 (T one
 * edge later). A window's charge is the unit's outp charge over the period around it.
 vdd vdd 0 {vdd}
@@ -23,6 +24,10 @@ xd3 l3 l3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=2
 xd4 l4 l4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xd5 l5 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 x1 vdd 0 pdl ib ip vgi vgz ok dacbias
+* dacbias at its settled operating point: its flag held by a pull-up on the comparator node, where
+* it sits once settled (the DC solution also has a balanced state, with the wake-up buffer half on,
+* that no transient reaches)
+rhold x1.s vdd 100k
 xc vdd 0 pd clk vddl ck rstb ckb hb ckt ht jb jt dclk seqclk qb1 qb0 qt1 qt0 o1 o2 o3 o4 clkgen
 xdb vddl 0 ck rstb jb qb1 qb0 sab sanb sbb sbnb dacdec
 xdt vddl 0 ck rstb jt qt1 qt0 sat sant sbt sbnt dacdec
@@ -76,33 +81,31 @@ op
 let supply = v(vdd)
 set vnom = "$&supply"
 setplot const
-let join = vector(12)
-let leave = vector(12)
-let swap = vector(12)
-let wid = vector(6)
-let edges = vector(3)
-compose scale values 0.975 1 1.025
+let join = vector(8)
+let leave = vector(8)
+let swap = vector(8)
+let wid = vector(4)
+let edges = vector(2)
+let sgn = 1 - 2 * ($vnom gt 1.85)
+compose scale values 1 1
+let scale[1] = 1 + 0.025 * sgn
 setplot op1
 set run = 0
-dowhile $run < 3
+dowhile $run < 2
   let vrun = $vnom * const.scale[$run]
   set vrun = "$&vrun"
   alterparam vdd = $vrun
   reset
-  if $run = 1
-    tran 20p 128n 0 200p
-  else
-    tran 20p 106n 0 200p
-  end
+  tran 20p 130n 0 200p
   let th = $vrun / 2
   meas tran t_rst when v(rstb)=$&th rise=1
   let n0 = floor((t_rst - 1.05n) / 6.25n) + 1
   let const.edges[$run] = n0
   let tb = 1.05n + (n0 + 0.5) * 6.25n
   let tt = tb + 6.25n
-  * outp charge of each unit over the period around windows 0 (zero) to 3 (swapped zero)
+  * outp charge of each unit over the period around windows 0 (zero) to 3 (zero)
   let k = 0
-  let kmax = 3 + ($run = 1)
+  let kmax = 4
   dowhile k < kmax
     let b0 = tb + k * 25n
     let b1 = b0 + 25n
@@ -137,20 +140,26 @@ dowhile $run < 3
     if k = 3
       let qs = q
     end
-    if k = 2
-      let qs = q
-    end
     let k = k + 1
   end
-  * per DAC (int1 B, int2 B, int1 T, int2 T): unit b joins on +1, unit a leaves on -1, both swap
+  * per DAC (int1 B, int2 B, int1 T, int2 T): unit b joins on +1, unit a leaves on -1, both swap.
+  * Windows 0 and 3 are zero codes of opposite swap state; which one is unswapped depends on how many
+  * zero windows the swap flop saw after reset, so it is read from the charges: unswapped, unit a
+  * holds outp through the window.
   let d = 0
   dowhile d < 4
     let a = 2 * d
     let b = a + 1
     let idx = 4 * $run + d
-    let const.join[$&idx] = (qp[$&b] - qz[$&b]) / 1f
-    let const.leave[$&idx] = (qz[$&a] - qm[$&a]) / 1f
-    let const.swap[$&idx] = ((qs[$&a] + qs[$&b]) - (qz[$&a] + qz[$&b])) / 1f
+    let z = qz
+    let w = qs
+    if qz[$&a] - qz[$&b] < qs[$&a] - qs[$&b]
+      let z = qs
+      let w = qz
+    end
+    let const.join[$&idx] = (qp[$&b] - z[$&b]) / 1f
+    let const.leave[$&idx] = (z[$&a] - qm[$&a]) / 1f
+    let const.swap[$&idx] = ((w[$&a] + w[$&b]) - (z[$&a] + z[$&b])) / 1f
     let d = d + 1
   end
   * unit pulse widths at the select pairs: B's unit a in window 2 (-1), T's unit b in window 1 (+1)
@@ -169,33 +178,40 @@ dowhile $run < 3
 end
 
 setplot const
+* level error: +1 against -1, the joining against the leaving charge at vdd. Swapped zero: the zero
+* window's charge with the units swapped against unswapped. Limits from the budget (Goava
+* architecture, Budgets): design review T6 puts 0.34% of +1 against -1 at about -50 dBFS (20 dB above
+* D6's -70 dBFS), and the tone scales with the error, so -70 dBFS (DAC mismatch between channels)
+* allows 0.034% and -80 dBFS (middle-level error after unit swapping) allows 0.011%.
+* Charge per volt: the stepped run against the run at vdd, per volt of the step.
 let j = join
 let l = leave
 let level = 0
 let swz = 0
 let ppv = 0
-let dv = 0.05 * $vnom
+let dv = 0.025 * $vnom
 let d = 0
 dowhile d < 4
-  let n = 4 + d
-  let h = 8 + d
-  let lv = abs(j[$&n] - l[$&n]) / ((j[$&n] + l[$&n]) / 2) * 100
-  let sw = abs(swap[$&n]) / j[$&n] * 100
-  let pj = abs(j[$&h] - j[$&d]) / j[$&n] / dv * 100
-  let pl = abs(l[$&h] - l[$&d]) / l[$&n] / dv * 100
+  let h = 4 + d
+  let lv = abs(j[$&d] - l[$&d]) / ((j[$&d] + l[$&d]) / 2) * 100
+  let sw = abs(swap[$&d]) / j[$&d] * 100
+  let pj = abs(j[$&h] - j[$&d]) / j[$&d] / dv * 100
+  let pl = abs(l[$&h] - l[$&d]) / l[$&d] / dv * 100
   let level = max(level, lv)
   let swz = max(swz, sw)
   let ppv = max(ppv, max(pj, pl))
   let d = d + 1
 end
-let n0 = edges[1]
-let jn = j[4]
-let ln = l[4]
-let wa = wid[2]
-let wb = wid[3]
+let n0 = edges[0]
+let jn = j[0]
+let ln = l[0]
+let wa = wid[0]
+let wb = wid[1]
 let wdiff = abs(wa - wb)
-let sa = abs(wid[4] - wid[0]) / dv
-let sb = abs(wid[5] - wid[1]) / dv
+let sa = abs(wid[2] - wid[0]) / dv
+let sb = abs(wid[3] - wid[1]) / dv
+let vstep = $vnom * scale[1]
+echo "vdd_step_v = $&vstep"
 echo "wake_edges = $&n0"
 echo "int1_b_join_fc = $&jn"
 echo "int1_b_leave_fc = $&ln"

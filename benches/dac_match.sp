@@ -20,6 +20,10 @@ vmip ipb ip 0
 xc vdd 0 pdl clk vddl ck rstb ckb hb ckt ht jb jt dclk seqclk 0 0 0 0 o1 o2 o3 o4 clkgen
 
 x1 vdd 0 pd ib ip vgi vgz ok dacbias
+* dacbias at its settled operating point: its flag held by a pull-up on the comparator node, where
+* it sits once settled (the DC solution also has a balanced state, with the wake-up buffer half on,
+* that no transient reaches)
+rhold x1.s vdd 100k
 
 * every unit of the macro on its line, outputs into virtual grounds at 0.35 V; int1's four units
 * and one of each other kind to their own meters

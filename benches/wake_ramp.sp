@@ -54,7 +54,14 @@ vsup nsup 0 {vdd}
 .control
 set num_threads=1
 save v(ready) v(valid) v(int_rst) v(seqclk) nte nsup
+* The run ends 0.2 us (8 periods) after valid passes 1.0 V (above half of any corner's supply), or at
+* te + 2.2 us if valid never rises; a late fall of ready would still show in those 8 periods.
+stop when v(valid) > 1.0
 run
+let tvalid = time[length(time) - 1] + 0.2u
+set tstop = "$&tvalid"
+stop when time > $tstop
+resume
 let te = v(nte)[0]
 let half = v(nsup)[0] / 2
 * last rise of ready, the fall of int_rst and the rise of valid

@@ -34,13 +34,14 @@ xs10 yr pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42
 xs11 kn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pfet cascode gate vpc
-* A pass-type stack at 5 uA core current with its cascode gate 0.17 V below the main gate (R_c):
+* A pass-type stack at 5 uA core current with its cascode gate about 0.12 V below the main gate
+* (R_c; at 0.17 V the pass cascode kept 14 mV of margin at ff, 125 C, 1.62 V):
 * the pass pfets then keep 0.19 to 0.45 V across them from ss_cold to ff_hot.
 xm6 vpc vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xr2 vdd sb vss sky130_fd_pr__res_high_po_1p41 l=85.2
 xm7 pb gb sb vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm8 gb vpc pb vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xr3 gb vpc vss sky130_fd_pr__res_high_po_0p35 l=32
+xr3 gb vpc vss sky130_fd_pr__res_high_po_0p35 l=23
 
 * reference OTA, nfet inputs at 1.0 V
 * sense resistor: also the loop-break point of the stability bench
@@ -115,13 +116,14 @@ xm34 ib_dac vcn n6 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=6 ad=0.73 as=0.73 p
 * replica line, two units, through a pfet mirror into R_chk
 xm35 n7 vgn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm36 vpr vcn n7 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=2 ad=0.73 as=0.73 pd=5.58 ps=5.58
-* wide-swing pfet diode: R_q puts the cascode gate 0.17 V below the main gate
+* wide-swing pfet diode: R_q puts the cascode gate about 0.13 V below the main gate, so that both
+* halves of the check mirror keep 50 mV of margin at ff, 125 C, 1.62 V
 * Its drop from vdd (about 1.3 V at ss_cold) is larger than a consumer's, so the replica
 * starves first on a slow supply ramp.
 xr12 vdd sr vss sky130_fd_pr__res_high_po_1p41 l=31.2
 xm37 pr yr sr vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm38 yr vpr pr vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xr13 yr vpr vss sky130_fd_pr__res_high_po_0p35 l=24.6
+xr13 yr vpr vss sky130_fd_pr__res_high_po_0p35 l=19
 xr14 vdd sk vss sky130_fd_pr__res_high_po_1p41 l=31.2
 xm39 pk yr sk vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm40 vchk vpr pk vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -1,7 +1,8 @@
-* stability: dacbias replica loop (x to the follower's gate, the replica gate, back to x)
-* The loop is opened at the follower's gate: its series resistor is altered open, a 1 GH inductor
-* keeps the DC path and a 1 F capacitor injects the test signal at the gate side. Lines from the
-* bias block, the eight integrator units on vgi, their outputs at 0.35 V.
+* stability: dacbias line loop (x2 to the transconductor's gate, the pull-up, vgi and the replica,
+* back to x2), the loop that holds vgi after wake-up
+* The loop is opened at the transconductor's gate: its series resistor is altered open, a 1 GH
+* inductor keeps the DC path and a 1 F capacitor injects the test signal at the gate side. Lines from
+* the bias block, the eight integrator units on vgi, their outputs at 0.35 V.
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vvref vrs 0 1.0
@@ -26,19 +27,23 @@ xub2b vdd 0 vdd vgi sel 0 vg vg dac_cell w=29.94
 xut2a vdd 0 vdd vgi sel 0 vg vg dac_cell w=22.47
 xut2b vdd 0 vdd vgi sel 0 vg vg dac_cell w=22.47
 
+* The settled flag held by a pull-up on its comparator node: the operating point also has a balanced
+* state, with the wake-up buffer half on, that no transient reaches; s sits near vdd once settled.
+rhold x1.s vdd 100k
+
 * loop break
-lbreak x1.x x1.xg 1g
-cinject x1.xg inj 1
+lbreak x1.x2 x1.xg2 1g
+cinject x1.xg2 inj 1
 vinject inj 0 dc 0 ac 1
 
 .control
 set num_threads=1
-alter r.x1.xr5.x0.rbody resistance=1e15
-alter r.x1.xr5.x0.rhead resistance=1e15
-save x1.x x1.xg
+alter r.x1.xr32.x0.rbody resistance=1e15
+alter r.x1.xr32.x0.rhead resistance=1e15
+save x1.x2 x1.xg2
 ac dec 40 1k 1g
-let lg = -v(x1.x)/v(x1.xg)
+let lg = -v(x1.x2)/v(x1.xg2)
 wrdata loopgain_dacbias.txt lg
-meas ac lg_dc_db find vdb(x1.x) at=1k
+meas ac lg_dc_db find vdb(x1.x2) at=1k
 .endc
 .end
