@@ -9,12 +9,15 @@ at the corner against typical, times the rc_trim code's share). The code comes f
 is read at its own clock edge, pin samples are mapped to decisions by those edges, and the model's loop
 filter is replayed on the run's own codes.
 
-Step control. A comparator latch regenerates with a time constant of 10 to 15 ps, and one implicit step
-of 60 ps across it can reverse a decision. After int_rst's release a bench-only oscillator is switched on
-for 0.35 ns from each rise of a comparator clock (B's and T's, read at 10% of vdd wherever they fall at
-the corner); each of its corners is a temporary breakpoint, one at least every 10 ps, so ngspice steps at
-most 10 ps while a comparator decides. Elsewhere the step is capped at 1 ns. Edges after the release with
-a step over 10 ps within 0.3 ns of them are counted (guide_misses).
+Step control. A comparator latch regenerates with a time constant of 10 to 15 ps, and one implicit step of
+60 ps across it can reverse a decision. After int_rst's release a bench-only gate opens for 0.35 ns from
+each rise of a comparator clock (B's and T's, read at 10% of vdd wherever they fall at the corner), and two
+capacitors outside the macro then follow a sine and a cosine at 12 GHz. Their truncation error holds ngspice
+to steps of about 8 ps (0.096 / f at reltol 1e-3 and trtol 7) while a comparator decides. A guide made of
+breakpoints cost about twice the steps: ngspice restarts from a tenth of the last step after each. Elsewhere
+the step is capped at 1 ns. Edges after the release with a step over 10 ps within 0.3 ns of them are counted
+(guide_misses). The power-down current is read over two clock periods just before pd falls, with a second
+pair at 6 GHz (pd_step_longest_ps); it is within 0.1% of a 10 ps run at ff_hot.
 
 Decision checks. Each comparator's decision is read from its hold latch one Ts after its clock edge and
 compared with the sign of its own preamplifier input at that edge. Inputs within DECISION_BAND are not
@@ -24,15 +27,17 @@ the preamplifier's delay (about 0.3 ns at up to 15 mV/ns on sB as T's DAC pulse 
 mismatch sample the band grows by three sigma of the largest comparator offset that the cmp rows allow
 (7.5 mV), to 30 mV.
 
-Replay (goava/replay.py). From the release, the model's loop filter (model.loop.run_from) is driven by
-the run's held codes and the source's DC input at the corner's R*C, and its sB and sT at every sample are
+Replay (goava/replay.py). From the release, the model's loop filter (model.loop.run_from) is driven by the
+run's held codes and the source's DC input at the corner's R*C, and its sB and sT at every sample are
 compared with the run's summer outputs at the clock edges, in LSB (150 mV, one code unit). Four terms are
 fitted and taken out first: the integrators' state error at the release and a constant error at each
-integrator's input. Such a constant error drives the loop filter's resonator (its DC gain is 1/g = 122)
-and would otherwise swamp the residual (0.1% FS at int1 swings x2 by 0.24 LSB), while it moves the mean
-code only by its DC gain; the fitted terms are printed as the mean code error they cause
-(forcing_mean_pct). One-block predictions from the integrators' own states give each DAC's weight error
-into each integrator (dac_*_err_pct), which tells which block a replay or mean error comes from.
+integrator's input. Such a constant error drives the loop filter's resonator (its DC gain is 1/g = 122) and
+would otherwise swamp the residual (0.1% FS at int1 swings x2 by 0.24 LSB), while it moves the mean code
+only by its DC gain; the fitted terms are printed as the mean code error they cause (forcing_mean_pct).
+One-block predictions from the integrators' own states give each DAC's weight error into each integrator
+(dac_*_err_pct), which tells which block a replay or mean error comes from, and the integrators' DAC charge
+as a share of the model's over the first 64 samples after valid and over the last 128
+(dac_int*_share_first_pct, _last_pct): units that are still waking at valid show there (D11).
 
 What is left is the loop filter's own error. The budget, worst case at a sample, in LSB:
     summer weights, +-2.7% (0.72-0.76 against 0.75) of |y| up to 1.5 LSB           0.04
@@ -52,10 +57,12 @@ than 0.25 LSB, and halved thresholds put codes near a threshold at odds with the
 30 kohm into the preamplifier's gate (about 0.9 ns), on sB's slope of up to 1.5 LSB/Ts as T's pulse ends.
 """
 
+import math
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -65,9 +72,9 @@ import numpy as np  # noqa: E402
 
 from goava.codes import after_valid, first_valid, read_record, sample  # noqa: E402
 from goava.records import RecordError, read_columns, rising_time  # noqa: E402
-from goava.replay import (INTERNAL, block_weights, code_disagreements, decision_errors, pin_samples,  # noqa: E402
-                          read_decisions, replay, select_errors)
-from model.derive import SUMMER_V, TRIM_FIXED, TRIM_STEP, derive  # noqa: E402
+from goava.replay import (INTERNAL, block_weights, code_disagreements, dac_shares, decision_errors,  # noqa: E402
+                          pin_samples, read_decisions, replay, select_errors)
+from model.derive import SUMMER_V, TRIM_FIXED, TRIM_STEP, TS, derive  # noqa: E402
 from model.loop import forcing_dc_gains, run_from  # noqa: E402
 from run_decks import ngspice  # noqa: E402
 
@@ -75,7 +82,8 @@ DC_FS = 0.25
 FULL_SCALE_V = 0.5
 INPUT_CM = 0.35
 PD_FALL = 300e-9
-PD_READ = 250e-9         # power-down current read from here to pd's fall
+CLOCK = 6.25e-9
+PD_READ = PD_FALL - 2 * CLOCK - 100e-12   # power-down current read over two clock periods before pd's fall
 SKIP, COUNT, FIRST = 64, 256, 64
 # samples after valid, then two periods for the launch and the last read
 AFTER_VALID = (SKIP + COUNT) / 2 * 25e-9 + 60e-9
@@ -84,11 +92,14 @@ TRIM_CODE = 15           # R*C nearest 0.984 of nominal at tt, where no rcmon se
 DECISION_BAND = 7.5e-3
 MISMATCH_BAND = 30e-3
 CODE_BAND = 0.15
-GUIDE_SPAN = 0.35e-9     # oscillator on this long from a clock edge's start
-GUIDE_RATE = 1e11        # a period ends every 10 ps, with a corner between that can be skipped
+GUIDE_SPAN = 0.35e-9     # gate open this long from a clock edge's start
+GUIDE_FREQ = 12e9       # steps of about 8 ps at reltol 1e-3 and trtol 7 (0.096 / f)
+PD_FREQ = 6e9           # about 16 ps
 CHECKED_SPAN = 0.3e-9
 STEP_LIMIT = 10.2e-12
 LEVELS = ["int1.sp", "int2.sp", "quant.sp", "core.sp", "goava.sp"]
+DRAWN_LEVELS = ["int1.sp", "int2.sp", "goava.sp"]   # core (with its quantizers) comes extracted
+DRAWN_CORE = re.compile(r"(?im)^\.subckt\s+core\s")
 
 # bench nets of the macro's pins; the port order is read from blocks/goava.sp
 PINS = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "vref": "vref", "clk": "clk", "pd": "pd",
@@ -151,14 +162,14 @@ aout [drst dvalid] [int_rst valid] seq_out
 .ends
 
 * step guide, bench only: from each rise of a comparator clock after int_rst's release (nodes read
-* without load) an oscillator runs for {guide_span} s, and each of its corners is a temporary
-* breakpoint, so no step crosses a latch decision; its output drives only a resistor
+* without load) gon is high for {guide_span} s. Two capacitors then follow a sine and a cosine at
+* {guide_freq} Hz, and their truncation error holds every step to about 8 ps; no breakpoint is set, so
+* ngspice does not restart from a tenth of a step at each. They load nothing in the macro.
 .model guide_in adc_bridge(in_low={guide_level} in_high={guide_level} rise_delay=1p fall_delay=1p)
 .model guide_late d_buffer(rise_delay={guide_span} fall_delay=1p)
 .model guide_and d_and(rise_delay=1p fall_delay=1p)
 .model guide_or d_or(rise_delay=1p fall_delay=1p)
-.model guide_out dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)
-.model guide_osc triangle(cntl_array=[0 1] freq_array=[1e3 {guide_rate}] out_low=0 out_high=1 duty_cycle=0.5)
+.model guide_out dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
 agb [xdut.ckb xdut.ckt xdut.int_rst] [gb gt grst] guide_in
 alb gb gbl guide_late
 alt gt gtl guide_late
@@ -167,16 +178,19 @@ awt [gt ~gtl ~grst] gtw guide_and
 awo [gbw gtw] gw guide_or
 ago [gw] [gon] guide_out
 rgo gon 0 1meg
-aos gon gosc guide_osc
-ros gosc 0 1meg
+bgs gs 0 v = v(gon) * sin({omega} * time)
+cgs gs 0 100p
+bgc gc 0 v = v(gon) * cos({omega} * time)
+cgc gc 0 100p
 
-* power-down current: with 1 ns steps the clock pin's edges put pd_ua 1.3% off a 10 ps run at
-* ff_hot; a second oscillator holds steps to 20 ps over the window that it is read in
-.model pd_osc triangle(cntl_array=[0 1] freq_array=[1e3 5e10] out_low=0 out_high=1 duty_cycle=0.5)
+* power-down current, read over two clock periods: with 1 ns steps the clock pin's edges put pd_ua
+* 1.3% off a 10 ps run at ff_hot; a second pair at {pd_freq} Hz holds steps to about 16 ps there
 vpw pw 0 pwl(0 0 {pd_read} 0 {pd_read_on} 1 {pd_fall} 1 {pd_edge} 0)
 rpw pw 0 1meg
-aps pw gposc pd_osc
-rps gposc 0 1meg
+bps ps 0 v = v(pw) * sin({pd_omega} * time)
+cps ps 0 100p
+bpc pc 0 v = v(pw) * cos({pd_omega} * time)
+cpc pc 0 100p
 
 * XSPICE lowers trtol to 1 unless told; bypass skips devices whose terminals did not move
 .options method=gear reltol=1e-3 xtrtol=7 bypass=1 klu
@@ -184,6 +198,7 @@ rps gposc 0 1meg
 .save {saves}
 
 .control
+set num_threads=1
 stop when v(valid) > {half}
 tran 1n {longest} 0 1n
 let last = length(time) - 1
@@ -258,11 +273,24 @@ def trim_sources(ports, code):
     return "\n".join(lines)
 
 
-def internal_vectors():
+def drawn_core(netlist):
+    """True when the cells' netlist holds core itself (extracted from its layout)."""
+    return bool(DRAWN_CORE.search(Path(netlist).read_text())) if Path(netlist).exists() else False
+
+
+def flat(node):
+    """A node inside core's quantizers as Magic's flat extraction names it: xdut.xcore.xqb_gp1."""
+    head, _, rest = node.partition("xdut.xcore.")
+    return "xdut.xcore." + rest.replace(".", "_") if rest else node
+
+
+def internal_vectors(extracted=False):
     """ngspice expressions for the decision record's columns, and the .save list they need."""
     lets, vectors, saved = [], [], []
     for name in INTERNAL[1:]:
         node = INTERNAL_NODES[name]
+        if extracted:
+            node = tuple(map(flat, node)) if isinstance(node, tuple) else flat(node)
         if isinstance(node, tuple):
             lets.append(f"let {name}_d = v({node[0]}) - v({node[1]})")
             vectors.append(f"{name}_d")
@@ -275,12 +303,15 @@ def internal_vectors():
 
 def deck(header, netlist, vdd, code, after_valid=AFTER_VALID, options=""):
     ports = goava_ports()
-    lets, vectors, saves = internal_vectors()
-    levels = "\n".join(f".include {ROOT / 'blocks' / name}" for name in LEVELS)
+    extracted = drawn_core(netlist)
+    lets, vectors, saves = internal_vectors(extracted)
+    levels = "\n".join(f".include {ROOT / 'blocks' / name}" for name in (DRAWN_LEVELS if extracted else LEVELS))
     text = DECK.format(header=header, netlist=netlist, levels=levels, vdd=vdd, pd_fall=PD_FALL, pd_read=PD_READ,
                        pd_read_on=PD_READ + 100e-12,
                        pd_edge=PD_FALL + 100e-12, half=vdd / 2, code=code, trim=trim_sources(ports, code),
-                       ports=" ".join(port_nets(ports)), guide_span=GUIDE_SPAN, guide_rate=GUIDE_RATE,
+                       ports=" ".join(port_nets(ports)), guide_span=GUIDE_SPAN, guide_freq=GUIDE_FREQ,
+                       omega=2 * math.pi * GUIDE_FREQ,
+                       pd_freq=PD_FREQ, pd_omega=2 * math.pi * PD_FREQ,
                        guide_level=0.1 * vdd, saves=saves, longest=PD_FALL + LONGEST + after_valid, after_valid=after_valid,
                        dac_vectors=" ".join(f"v({node})" for node in DAC_NODES), lets=lets,
                        internal_vectors=vectors,
@@ -381,8 +412,16 @@ def run_ngspice(folder, vdd, code, after_valid=AFTER_VALID, options=""):
                           capture_output=True, text=True)
     if done.returncode:
         sys.exit(f"loop: iverilog failed: {done.stderr.strip()[:500]}")
+    started = time.monotonic()
     log = ngspice(folder, "loop", "loop")
-    return {name: float(value) for name, value in MEASURE.findall(log)}
+    measured = {name: float(value) for name, value in MEASURE.findall(log)}
+    measured["sim_s"] = time.monotonic() - started
+    return measured
+
+
+def steps_in(time, spans):
+    """Time points within each (start, end) span, as a list of counts."""
+    return [int(np.searchsorted(time, end) - np.searchsorted(time, start)) for start, end in spans]
 
 
 def guide_misses(time, edges, span=CHECKED_SPAN, limit=STEP_LIMIT):
@@ -398,7 +437,17 @@ def guide_misses(time, edges, span=CHECKED_SPAN, limit=STEP_LIMIT):
     return misses, longest
 
 
+def longest_step(time, start, end):
+    """The longest step that overlaps the span from start to end."""
+    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+    last = int(np.searchsorted(time, end))
+    if last <= first or last >= len(time):
+        raise RecordError(f"the record holds no steps from {start:.4g} to {end:.4g} s")
+    return float(np.diff(time[first:last + 1]).max())
+
+
 def main():
+    started = time.monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     code, searched = trim_code(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
@@ -410,9 +459,11 @@ def main():
             sys.exit(f"loop: the measure {name} gave no value; see {folder}/loop.log")
     loop = derive()
     try:
-        codes = sample(read_record(folder / "pins.txt", vdd), vdd)
+        pins = read_record(folder / "pins.txt", vdd)
+        codes = sample(pins, vdd)
+        pd_step = longest_step(pins[:, 0], PD_READ + 100e-12, PD_FALL)
         decisions = read_decisions(folder / "decisions.txt", vdd)
-        time = rising_time(read_columns(folder / "decisions.txt", len(INTERNAL), minimum_rows=16), "decisions.txt")[:, 0]
+        points = rising_time(read_columns(folder / "decisions.txt", len(INTERNAL), minimum_rows=16), "decisions.txt")[:, 0]
         chosen = after_valid(codes, SKIP, COUNT)
         start = first_valid(codes)
         bad = int(after_valid(codes, 0, SKIP + COUNT, codes.bad_thermometer).sum())
@@ -445,12 +496,23 @@ def main():
         gains = forcing_dc_gains(loop, rc_scale)
         wrong, checked = select_errors(folder / "dacs.txt", decisions, vdd)
         weights, constants, weight_fit_left = block_weights(decisions, folder / "decisions.txt", loop, DC_FS, rc_scale)
+        # the integrators' DAC charge over the first 64 samples after valid and over the last 128
+        block_span = 2 * TS
+        first_shares = dac_shares(decisions, folder / "decisions.txt", loop, DC_FS, rc_scale, codes.valid_at,
+                                  codes.valid_at + FIRST / 2 * block_span)
+        last_shares = dac_shares(decisions, folder / "decisions.txt", loop, DC_FS, rc_scale,
+                                 decisions.b_times[-1] - 64 * block_span, decisions.b_times[-1] + 1e-12)
         edges = np.sort(np.concatenate([decisions.b_times, decisions.t_times]))
-        misses, longest = guide_misses(time, edges[edges > decisions.release_at])
+        converting = edges[edges > decisions.release_at]
+        misses, longest = guide_misses(points, converting)
+        windows = steps_in(points, [(edge - 0.05e-9, edge + GUIDE_SPAN) for edge in converting])
+        phases = steps_in(points, [(0.0, PD_FALL), (PD_FALL, decisions.release_at),
+                                   (decisions.release_at, points[-1] + 1e-12)])
     except RecordError as error:
         sys.exit(f"loop: {error}")
     mean = float(chosen.mean())
     print(f"pd_ua = {abs(measured['pd_current']) * 1e6:.4f}")
+    print(f"pd_step_longest_ps = {pd_step * 1e12:.2f}")
     print(f"wake_us = {(codes.valid_at - PD_FALL) * 1e6:.4f}")
     print(f"mean_err_pct = {abs(mean - model_mean) * 100:.4f}")
     print(f"power_mw = {abs(measured['run_current']) * vdd * 1e3:.4f}")
@@ -473,6 +535,9 @@ def main():
     print(f"release_state_error_lsb = {float(np.hypot(*result.start)):.4f}")
     for name, share in weights.items():
         print(f"dac_{name}_err_pct = {share * 100:.3f}")
+    for label, shares in (("first", first_shares), ("last", last_shares)):
+        print(f"dac_int1_share_{label}_pct = {shares[0] * 100:.2f}")
+        print(f"dac_int2_share_{label}_pct = {shares[1] * 100:.2f}")
     print(f"int1_input_err_per_ts = {constants[0]:.5f}")
     print(f"int2_input_err_per_ts = {constants[1]:.5f}")
     print(f"block_fit_left_lsb = {weight_fit_left:.4f}")
@@ -490,6 +555,14 @@ def main():
     print(f"unstable_dclk_edges = {unstable}")
     print(f"thermometer_errors = {bad}")
     print(f"run_after_valid_us = {(measured['end_time'] - codes.valid_at) * 1e6:.4f}")
+    print(f"steps_power_down = {phases[0]}")
+    print(f"steps_wake = {phases[1]}")
+    print(f"steps_converting = {phases[2]}")
+    print(f"steps_per_block = {phases[2] / max(len(converting) / 2, 1):.1f}")
+    print(f"steps_per_guide_window = {float(np.mean(windows)):.1f}")
+    print(f"ms_per_step = {measured['sim_s'] / len(points) * 1e3:.2f}")
+    print(f"sim_s = {measured['sim_s']:.0f}")
+    print(f"wall_s = {time.monotonic() - started:.0f}")
 
 
 if __name__ == "__main__":

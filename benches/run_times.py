@@ -1,4 +1,6 @@
-"""Run time of each bench at each corner, from the run folders that signoff left (python3 benches/run_times.py).
+"""Run time of each bench at each corner, from the run folders that signoff left.
+
+    python3 benches/run_times.py [FOLDER ...]     default: build/signoff/goava/spec build/signoff/core/spec
 
 A run's time is taken from its folder: from the netlist that signoff writes first to the last file written.
 Where a corner has several runs (temperature ends, mismatch samples), the longest is given with their count.
@@ -68,10 +70,23 @@ def table(found):
     return lines
 
 
+def gathered(folders):
+    """Runs of several configurations' folders in one table; a bench that two of them run is named with
+    its configuration (the folder above spec)."""
+    found = {}
+    for folder in folders:
+        for bench, runs in run_times(folder).items():
+            name = bench if bench not in found else f"{bench} ({Path(folder).resolve().parent.name})"
+            if name in found:
+                raise ValueError(f"{folder}: bench {bench} is listed twice")
+            found[name] = runs
+    return found
+
+
 def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/goava/spec")
+    folders = sys.argv[1:] or ["build/signoff/goava/spec", "build/signoff/core/spec"]
     try:
-        print("\n".join(table(run_times(folder))))
+        print("\n".join(table(gathered(folders))))
     except (OSError, ValueError) as error:
         sys.exit(f"run_times: {error}")
 

@@ -9,9 +9,10 @@ xt1 m vg vdd vdd sky130_fd_pr__pfet_01v8 w={w} l={l} ad={0.29*w} as={0.29*w} pd=
 xm1 c vg m vdd sky130_fd_pr__pfet_01v8 w={8*w/3} l={l} ad={0.29*8*w/3} as={0.29*8*w/3} pd={16*w/3+0.58} ps={16*w/3+0.58}
 
 * When vg falls at wake-up the stack's channel draws charge from c and m, which only pfet
-* diffusions touch: without these diodes they go several volts below ground.
-xd1 vss c sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
-xd2 vss m sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+* diffusions touch: without a clamp they go several volts below ground. The clamp is the drain
+* junction of an off nfet (the kit's pw2nd diode stalls ngspice-45 at 0.1 V forward).
+xsd1 c vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsd2 m vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * steering pair, source c about one Vsg above the low gate; at w 12 the +1 and -1 window charges
 * differ least (ss_cold: 0.85%, against 1.5% at w 4 and 0.94% at w 30)

@@ -26,9 +26,10 @@ xm3 nd nk vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=4 m=10 mult=10 ad=1.86 as=1.86
 * w 9.5, not 29.58/3.08: the kit's width offset makes a narrow stack 1.3% stronger per um
 xt3 mr vr vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=20 ad=2.76 as=2.76 pd=19.6 ps=19.6
 xw4 d vr mr vdd sky130_fd_pr__pfet_01v8 w=25.33 l=20 ad=7.35 as=7.35 pd=51.3 ps=51.3
-* diodes give the channel charge a path when vr moves: a pfet-only node would be pulled below ground
-xd1 vss d sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
-xd2 vss mr sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+* clamps give the channel charge a path when vr moves: a pfet-only node would be pulled below
+* ground (drain junctions of off nfets; the kit's pw2nd diode stalls ngspice-45 at 0.1 V forward)
+xsd1 d vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsd2 mr vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * steering switch's stand-in, off in power-down (L 0.3 for its leakage there)
 xs19 x wo d vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * sink at the true ratio, one unit of the diode
@@ -79,8 +80,8 @@ xs2 vgi kg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * 87 to 92% of the units' final current), then about 0.12 us of timer
 xt9 ms vgi vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xt11 cs vgi ms vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xd3 vss cs sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
-xd4 vss ms sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xsd3 cs vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsd4 ms vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xs20 s vss cs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm24 s nk vss vss sky130_fd_pr__nfet_01v8 w=1.98 l=4 ad=0.57 as=0.57 pd=4.54 ps=4.54
 xl15 s vss vss vdd vdd sb sky130_fd_sc_hd__inv_1
@@ -113,8 +114,8 @@ xl20 pdb o3 vss vss vdd vdd wo sky130_fd_sc_hd__nand2_1
 * C_z is held at xq, a copy of xm32 at its share, so the loop starts balanced.
 xt30 mr2 vgi vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=20 ad=2.76 as=2.76 pd=19.6 ps=19.6
 xm30 d2 vgi mr2 vdd sky130_fd_pr__pfet_01v8 w=25.33 l=20 ad=7.35 as=7.35 pd=51.3 ps=51.3
-xd5 vss d2 sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
-xd6 vss mr2 sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
+xsd5 d2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsd6 mr2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * steering pfet's copy: w 12 at 6.15 uA in the units, 3.9 at 2 uA; open in power-down
 xs31 x2 pd d2 vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.13 as=1.13 pd=8.38 ps=8.38
 xm31c x2 ip n31 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

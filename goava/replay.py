@@ -243,3 +243,38 @@ def block_weights(decisions, path, loop, dc, rc_scale, lag=2e-9):
     shares = {"b_int1": -fit[1, 0] / loop.b_b[0], "t_int1": -fit[2, 0] / loop.b_t[0],
               "b_int2": -fit[1, 1] / loop.b_b[1], "t_int2": -fit[2, 1] / loop.b_t[1]}
     return shares, (fit[0, 0] / 2, fit[0, 1] / 2), left
+
+
+def dac_shares(decisions, path, loop, dc, rc_scale, since, until, lag=2e-9):
+    """The integrators' DAC charge as a share of the model's, over the blocks whose B edge lies in
+    [since, until): int1's units and int2's units, each one factor for both channels.
+
+    From the integrators' states read `lag` after each B clock edge, the model runs one block with no
+    code and with each integrator's DACs alone; the measured move beyond the codeless one is fitted by
+    the two DAC responses. A DAC whose units are still waking shows as a share below 1.
+    """
+    data = rising_time(read_columns(path, len(INTERNAL), minimum_rows=16), path)
+    wave = dict(zip(INTERNAL, data.T))
+    time = wave["time"]
+    only1 = dataclasses.replace(loop, b_b=loop.b_b * [1.0, 0.0], b_t=loop.b_t * [1.0, 0.0])
+    only2 = dataclasses.replace(loop, b_b=loop.b_b * [0.0, 1.0], b_t=loop.b_t * [0.0, 1.0])
+    rows, moves = [], []
+    for n in range(len(decisions.b_times) - 1):
+        start, end = decisions.b_times[n] + lag, decisions.b_times[n + 1] + lag
+        if decisions.b_times[n] < since or decisions.b_times[n] >= until or end > time[-1]:
+            continue
+        if decisions.b_times[n] <= decisions.release_at:
+            continue
+        state = (np.interp(start, time, wave["x1"]) / X1_V, np.interp(start, time, wave["x2"]) / X2_V)
+        later = np.array([np.interp(end, time, wave["x1"]) / X1_V, np.interp(end, time, wave["x2"]) / X2_V])
+        code_b, code_t = decisions.codes[2 * n], decisions.codes[2 * n + 1]
+        quiet = one_block(loop, state, 0.0, 0.0, dc, rc_scale, lag / TS)
+        first = one_block(only1, state, code_b, code_t, dc, rc_scale, lag / TS) - quiet
+        second = one_block(only2, state, code_b, code_t, dc, rc_scale, lag / TS) - quiet
+        rows += [[first[0], second[0]], [first[1], second[1]]]
+        moves += list(later - quiet)
+    rows = np.array(rows)
+    if len(rows) < 16 or np.linalg.matrix_rank(rows) < 2:
+        raise RecordError("too few blocks with codes in the span to fit the DAC shares on")
+    (int1, int2), *_ = np.linalg.lstsq(rows, np.array(moves), rcond=None)
+    return float(int1), float(int2)

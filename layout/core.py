@@ -828,19 +828,20 @@ def quant_block(subs, cmp):
 
 def dacz_block(subs):
     """DAC Z: the two units' sources and cascodes interdigitated, a shorted dummy at each end;
-    drivers (and the stack's clamp diodes, if any) at the bottom, where the held codes come in;
+    drivers (and the stack's clamps, if any) at the bottom, where the held codes come in;
     steering pairs at the top (zp, zn out). Drivers are taken by kind, so that a new driver
     needs no edit here."""
     p = Parts(flatten(subs, "core"))
     units = ("xza", "xzb")
     drv = {(u, k): p.named(u, "xl", k) for u in units for k in ("nfet", "pfet")}
-    diodes = [n for u in units for n in p.named(u, "xd", "diode")]
+    # the stack's clamps: drain junctions of off nfets (xsd*), drain on the stack node
+    diodes = [n for u in units for n in p.named(u, "xsd", "nfet")]
     drivers = [n for v in drv.values() for n in v]
     ins = sorted({p.dev[n]["nets"][1] for n in drivers if "." not in p.dev[n]["nets"][1]})
     inner = sorted({x for n in drivers for x in p.dev[n]["nets"][:3] if "." in x})
     gates = [p.dev[f"{u}.{m}"]["nets"][1] for u in units for m in ("xm2", "xm3")]
     stack = {u: (p.dev[f"{u}.xt1"]["nets"][0], p.dev[f"{u}.xm1"]["nets"][0]) for u in units}
-    cath = sorted({p.dev[n]["nets"][1] for n in diodes})
+    cath = sorted({p.dev[n]["nets"][0] for n in diodes})
 
     def unit_row(dev):
         a = p.m("xza." + dev, 5, pieces=2, body="vdd")
@@ -850,7 +851,7 @@ def dacz_block(subs):
 
     rows = [
         Row("n", [p.m(n) for n in drv[("xza", "nfet")] + drv[("xzb", "nfet")][::-1]] +
-            [p.d(n) for n in diodes]),
+            [p.m(n) for n in diodes]),
         Row("p", [p.m(n, body="vddl") for n in drv[("xza", "pfet")] + drv[("xzb", "pfet")][::-1]],
             body="vddl"),
         unit_row("xt1"),

@@ -85,3 +85,43 @@ def test_guide_misses_count_long_steps_after_edges():
     # an edge 0.25 ns before the coarse part reaches into it
     assert loop.guide_misses(time, [0.75e-9])[0] == 1
     assert loop.guide_misses(time, [0.65e-9])[0] == 0
+
+
+def test_longest_step_over_the_power_down_window():
+    time = np.concatenate([np.arange(0, 1e-9, 1e-9 / 8), np.arange(1e-9, 2e-9, 16e-12), np.arange(2e-9, 4e-9, 0.5e-9)])
+    assert loop.longest_step(time, 1.0e-9, 1.9e-9) == pytest.approx(16e-12)
+    # a window that starts inside a coarse step takes that step in
+    assert loop.longest_step(time, 0.95e-9, 1.9e-9) == pytest.approx(125e-12)
+    # and one that ends inside one
+    assert loop.longest_step(time, 1.5e-9, 2.2e-9) == pytest.approx(0.5e-9)
+    with pytest.raises(RecordError):
+        loop.longest_step(time, 5e-9, 6e-9)
+
+
+def test_the_deck_holds_no_breakpoint_oscillator_and_one_thread():
+    text = loop.deck("header.spice", "cells.spice", 1.8, 15)
+    assert "triangle" not in text
+    assert "set num_threads=1" in text
+    # both guides follow a sine and a cosine, gated
+    assert text.count("* time)") == 4
+    # the power-down window is two clock periods that end at pd's fall
+    assert f"pwl(0 0 {loop.PD_READ} 0 {loop.PD_READ + 100e-12} 1 {loop.PD_FALL} 1" in text
+    assert loop.PD_FALL - (loop.PD_READ + 100e-12) == pytest.approx(2 * loop.CLOCK)
+
+
+def test_steps_in_counts_points_per_span():
+    time = np.arange(0, 10e-9, 1e-9)
+    assert loop.steps_in(time, [(0.5e-9, 3.5e-9), (8.5e-9, 20e-9), (20e-9, 30e-9)]) == [3, 1, 0]
+
+
+def test_an_extracted_core_takes_flat_node_names_and_no_core_levels(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n.subckt core vdd vss\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
+    text = loop.deck("header.spice", str(cells), 1.8, 15)
+    assert "v(xdut.xcore.xqb_gp1)" in text and "xqb.gp1" not in text
+    assert "v(xdut.xcore.sbp)" in text
+    assert "blocks/core.sp" not in text and "blocks/quant.sp" not in text and "blocks/goava.sp" in text
+    # the schematic core: the hierarchy's names and the levels
+    cells.write_text("* cells\n.subckt summer vdd vss\n.ends\n")
+    text = loop.deck("header.spice", str(cells), 1.8, 15)
+    assert "v(xdut.xcore.xqb.gp1)" in text and "blocks/core.sp" in text

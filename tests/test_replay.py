@@ -357,3 +357,24 @@ def test_one_block_from_an_offset_matches_the_loop():
     assert ahead == pytest.approx([x1[1], x2[1]], abs=2e-3)
     with pytest.raises(ValueError):
         one_block(LOOP, (0, 0), 0, 0, DC, 1.0, 0.6)
+
+
+def test_dac_shares_find_weak_units_in_their_span(tmp_path):
+    from goava.replay import dac_shares
+    weak = dataclasses.replace(LOOP, b_b=LOOP.b_b * np.array([0.95, 0.8]), b_t=LOOP.b_t * np.array([0.95, 0.8]))
+    codes, _ = run_from(weak, 60, dc=DC)
+    data, b_edges, _ = record(codes[0::2].astype(int), codes[1::2].astype(int), release_block=0, release_phase=0.0)
+    times = (data[:, 0] - b_edges[0]) / TS
+    x1, x2 = trajectory(weak, codes, DC, times)
+    data[:, INTERNAL.index("x1")] = x1 * X1_V
+    data[:, INTERNAL.index("x2")] = x2 * X2_V
+    path = saved(tmp_path, data)
+    found = read_decisions(path, VDD)
+    int1, int2 = dac_shares(found, path, LOOP, DC, 1.0, 0.0, 1.0)
+    assert int1 == pytest.approx(0.95, abs=0.005) and int2 == pytest.approx(0.8, abs=0.005)
+    # against the weak loop itself both shares are 1
+    int1, int2 = dac_shares(found, path, weak, DC, 1.0, 0.0, 1.0)
+    assert int1 == pytest.approx(1.0, abs=0.005) and int2 == pytest.approx(1.0, abs=0.005)
+    # a span with no block in it fails
+    with pytest.raises(RecordError):
+        dac_shares(found, path, LOOP, DC, 1.0, 1.0, 2.0)

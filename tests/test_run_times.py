@@ -57,3 +57,24 @@ def test_a_folder_of_no_corner_fails(tmp_path):
     run(tmp_path, "loop/typical", 1.7e9, 10)
     with pytest.raises(ValueError):
         run_times(tmp_path)
+
+
+def test_two_configurations_in_one_table(tmp_path):
+    from run_times import gathered
+    base = 1.7e9
+    run(tmp_path / "goava" / "spec", "loop/tt", base, 600)
+    run(tmp_path / "goava" / "spec", "critpath/tt", base, 20)
+    run(tmp_path / "core" / "spec", "critpath/tt", base + 600, 40)
+    found = gathered([tmp_path / "goava" / "spec", tmp_path / "core" / "spec"])
+    assert set(found) == {"loop", "critpath", "critpath (core)"}
+    text = "\n".join(table(found))
+    assert "| critpath (core) | 40 s | - | - | 40 s |" in text
+    assert "Sum of all bench run times: 11.0 min." in text
+    assert "Whole run, first start to last end: 10.7 min." in text
+
+
+def test_one_missing_configuration_fails(tmp_path):
+    from run_times import gathered
+    run(tmp_path / "goava" / "spec", "loop/tt", 1.7e9, 600)
+    with pytest.raises(ValueError):
+        gathered([tmp_path / "goava" / "spec", tmp_path / "core" / "spec"])

@@ -30,6 +30,9 @@ x1 vdd 0 pd ib_sum x1p x1n x2p x2n zp zn sbp sbn stp stn summer
 * DAC Z at code 0, quantizers tracking
 xdb vdd 0 pd ib_dac 0 vgi vgz dok dacbias
 cgi vgi vdd 100p
+* dacbias at its settled operating point: its flag held by a pull-up on the comparator node, where
+* it sits once settled (the DC solution also has a balanced state that no transient reaches)
+rhold xdb.s vdd 100k
 vsa sa 0 {vdd}
 xza vdd 0 vddl vgz sa 0 zp zn dac_cell w=16.36 l=0.5
 xzb vdd 0 vddl vgz 0 sa zp zn dac_cell w=16.36 l=0.5
