@@ -34,4 +34,5 @@ $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 signoff:
-	signoff run $(CONFIG)
+	signoff run signoff/core.toml
+	signoff run signoff/goava.toml

@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice, before the first circuit and during the first transistor cut. Concrete cases
-were worked through the plan by reading it against the requirements, and only faults that could be shown
-with a failing case were reported. The table keeps each case, its severity, what was done about it and the test or
-run that covers it. Where a run is named, the README's results table gives its figure.
+The plan was reviewed twice (the first and second rounds below), and the first transistor cut once at its
+landing (the third round). Concrete cases were worked through by reading the plan, the netlists and the
+benches against the requirements, and in the third round partly by simulation; only faults that could be
+shown with a failing case were reported. The tables keep each case, its severity, what was done about it and
+the test or run that covers it. Where a run is named, the README's results table gives its figure, and
+where a case is not handled yet its row in signoff/pending says so.
 
 First round
 -----------
@@ -56,8 +58,9 @@ First round
    * - D7
      - The trim is set at 27 C, but res_high_po drifts +6.2% by 125 C, and no row judged the hot end.
      - High
-     - Trim aimed at 0.984 of nominal; SNDR rows at both temperature ends.
-     - sndr_model (not built yet).
+     - Trim aimed at 0.984 of nominal, through 5-bit capacitor arrays with nfet switches in int1 and int2
+       (block trimcap) found by the rcmon search; SNDR rows at both temperature ends.
+     - rcmon bench (rcmon_trim); integ at both temperature ends; sndr_model (not built yet).
    * - D8
      - Supply ripple moves the DAC charge through the unit current and the window width.
      - High
@@ -79,7 +82,8 @@ First round
        wrong.
      - High
      - int_rst waits for a bias-ready flag; pd's release passes a synchroniser.
-     - loop (first32_err_pct); startup (ready_us against bias_us).
+     - loop (replay over the first 64 samples after valid, row loop_replay_first; dac_wake before valid);
+       startup (ready_us against bias_us).
 
 Second round
 ------------
@@ -97,9 +101,11 @@ Second round
      - Nothing in the macro can find rc_trim: a slow part with R*C at 1.27 of nominal left at a default code
        loses 2 to 4 dB, and only the benches, which read the kit's R and C, choose the right code.
      - High
-     - A replica RC whose time constant is counted against clk and read at a port in a test mode; every
-       trim search uses only that reading. Not built yet: it comes with the trim array.
-     - Listed as open (rc_trim_readout).
+     - A replica RC whose time constant is counted against clk and read at a port in a test mode (pins tm
+       and rcmon, block rcmon); every trim search, the loop bench's too, uses only that reading
+       (goava/trim.py).
+     - rcmon bench (rcmon_rc_error, rcmon_trim, rcmon_off_current); tests/test_trim.py; loop
+       (rc_trim_searched).
    * - R2
      - The loop filter's DC gain is finite (121.6), so with every code at 0 the quantizer input rings
        between 0 and twice u/NTF(1). Below about 0.0041 FS it never reaches the threshold: the model gives
@@ -121,3 +127,115 @@ Second round
      - Not built yet: the routed sequencer's transistor netlist comes with the flow, and its power-down
        current is then added to pd_ua.
      - Listed as open (sequencer_leakage).
+
+Third round: the first transistor cut
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - At ss_cold one comparator decision in ten was decided by a 60 ps implicit step across a latch that
+       regenerates in 10 to 15 ps.
+     - High
+     - A bench-only step guide: 10 ps breakpoints for 0.35 ns after each comparator clock rise, a 1 ns cap
+       elsewhere; every decision is judged against the sign of its own preamplifier input.
+     - cmp (cmp_decisions, 0 of 50 at every corner); loop (loop_decisions, loop_step_guide,
+       loop_thermometer), not shown yet: the loop bench stops at its CI time-out (listed, loop_time).
+   * - T2
+     - The loop's DC rows could not tell a wrong loop: B and T swapped, Z = 0, int2's weights swapped and
+       halved thresholds all passed the 1% row in the model.
+     - High
+     - Replay: the model's loop filter, driven by the run's own codes and input from the release, against
+       sB and sT at every decision; codes against their own sampled input.
+     - tests/test_replay.py: the four wrong loops fail the replay; the loop's replay rows are not shown yet
+       (time-out). A whole run at tt before the stack clamps read 0.8 LSB RMS, traced to the integrators'
+       DAC charge (design notes), so the rows are expected to miss.
+   * - T3
+     - The model's sample 0 sat 2 to 4 samples late, started from zero with R*C fixed at 0.984, and the
+       clkgen counter had no reset, so no two runs compared sample by sample.
+     - High
+     - The Johnson counter is reset from pd; samples are mapped by saved clock edges; the replay starts at
+       the release phase with the integrators running and the corner's R*C read from replicas.
+     - clkgen_timing (the counter's phase after pd); loop_pin_codes and loop_replay_first not shown yet
+       (time-out); the repeat at tt with other step options not run yet.
+   * - T4
+     - With the input into int1 alone the channels' gains differed, and a tone had an image at fs/2 - f at
+       -22 dBc.
+     - High
+     - The input also feeds int2 (k_in2 = -0.2502), rederived so that both channels have a DC gain of 1.
+     - make model: both channels' gains, the image at -61.8 dBc, SQNR over six tones 57.91 dB;
+       tests/test_model.py.
+   * - T5
+     - dacbias at ss_cold: the replica sink out of saturation, the unit 2.6% below its ratio, a slow
+       replica gate.
+     - High
+     - A follower from the replica's drain, the sink at its true ratio, the loop compensated, a settled
+       flag into ready.
+     - dac: dac_unit_current, dac_wake, dac_saturation, dac_settled_flag met at every corner;
+       dac_supply_sensitivity still misses (listed with its attempts); dacbias_loop met.
+   * - T6
+     - dac_cell's selects reached gp and gn through different paths, so the +1 and -1 levels differed by
+       0.34%.
+     - High
+     - Complementary selects from dacdec through identical drivers.
+     - dac_charge: dac_level_error and dac_swap_zero_error miss at every corner (listed).
+   * - T7
+     - The dac bench took ideal currents and its own vddl.
+     - Medium
+     - Every DAC bench is fed from the bias block, vddl from the header.
+     - dac, dac_charge, dac_match decks take their lines from the bias block.
+   * - T8
+     - Six L = 0.15 pfets stood off vdd in power-down.
+     - Medium
+     - L = 0.3 pfets where a device stands off vdd (op-amp, summer, dacbias).
+     - opamp_pd_current, summer, dacbias at L 0.3; pd_current not shown in CI (loop time-out); a hand run
+       to 0.75 us read 2.78 uA at ff_hot.
+   * - T9
+     - Four deliberate bugs in goava/codes.py passed every test; critpath never gated B's decision.
+     - Medium
+     - Non-periodic known sequences and a synthetic record through the bench's own mapping; critpath prints
+       a flag.
+     - tests/test_codes.py and tests/test_loop_bench.py (non-periodic sequences, a synthetic record through
+       the bench's mapping); critpath_decision met.
+   * - T10
+     - The saturation rows ran at ss_cold only.
+     - Medium
+     - Every corner.
+     - cmp_saturation, summer_saturation, dac_saturation, bias_sat_margin met at every corner.
+   * - T11
+     - The integrators read -4.2% and -8.3% against their own R*C at 1 MHz and int2 leaked 24% at 100 kHz,
+       from resistor sinks at the virtual grounds.
+     - High
+     - Current sinks at the virtual grounds, the op-amp's second stage doubled.
+     - integ: both integrators' rows at every corner and both temperature ends; int2_gain_error_100khz
+       misses at ff_hot, 125 C (14.0% against 12%; listed with its attempts).
+   * - T12
+     - The loop ran with 0.1 ns steps and 0.8 us of headroom.
+     - Medium
+     - A 1 ns cap outside the guide's windows; the run stops a fixed time after valid; pd_ua against a
+       fine-step run.
+     - Not met: the loop takes about an hour a corner against 15 minutes (listed, loop_time); pd_ua with
+       the short power-down read agrees with a 10 ps run within 0.1% at ff_hot (hand run).
+   * - T13
+     - Swing and HD3 rows did not reach the temperature ends.
+     - Medium
+     - Both temperature ends.
+     - opamp_swing, summer_hd3_st, summer_hd3_sb with at = {temp = [-40, 125]}, met.
+   * - T14
+     - match(k, theta) ignored theta.
+     - Low
+     - theta passed through.
+     - tests/test_model.py (a match at another theta).
+   * - T15
+     - D11 was shown by a 32-sample check within 4.125% FS.
+     - High
+     - The replay over the first 64 samples after valid replaces it.
+     - loop_replay_first, not shown yet (time-out); the DAC charge is short over the first 64 samples after
+       valid (design notes), so D11 stands as not shown.

@@ -1,7 +1,13 @@
-"""Prints the README's results table from a sign-off run's values (python3 doc/results.py).
+"""Prints the README's results tables from a sign-off run's values.
 
-Reads build/signoff/goava/spec/values.csv and the locked rows in signoff/goava.limits.toml; a row with no
-value is shown with the reason that signoff/pending gives for it.
+    python3 doc/results.py RUN_LABEL [BUILD_DIR]
+
+Reads BUILD_DIR/signoff/core/spec/values.csv and BUILD_DIR/signoff/goava/spec/values.csv (BUILD_DIR is
+build/ by default), the rows of signoff/core.toml and signoff/goava.toml with the files they include, and
+signoff/pending. The first table holds the specification's rows (the locked limits files), the second the
+project's own block rows. Each row gives its worst figure over the run, where it fell, the netlist it
+came from (schematic, extracted, or model for a command bench with no corner) and RUN_LABEL as its run. A
+row with no value is shown with the reason that signoff/pending gives for it.
 """
 
 import csv
@@ -10,6 +16,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = ("core", "goava")
 
 
 def pending():
@@ -21,41 +28,79 @@ def pending():
     return found
 
 
-def main():
-    values = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/signoff/goava/spec/values.csv")
-    if not values.exists():
-        sys.exit(f"results: no values at {values}; run the sign-off first")
+def rows_of(config):
+    """(spec, locked) for each row of a configuration, in file order: included files first."""
+    path = ROOT / "signoff" / f"{config}.toml"
+    data = tomllib.loads(path.read_text())
+    rows = []
+    for include in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+        rows += [(spec, True) for spec in tomllib.loads((ROOT / include).read_text()).get("spec", [])]
+    rows += [(spec, False) for spec in data.get("spec", [])]
+    no_corner = {bench["name"] for bench in data.get("bench", []) if "no_corners" in bench}
+    return rows, no_corner
+
+
+def values_of(build, config):
+    path = build / "signoff" / config / "spec" / "values.csv"
+    if not path.exists():
+        sys.exit(f"results: no values at {path}; run the sign-off first")
     figures = {}
-    with values.open() as handle:
+    with path.open() as handle:
         for row in csv.DictReader(handle):
             figures.setdefault(row["row"], []).append(row)
-    rows = tomllib.loads((ROOT / "signoff/goava.limits.toml").read_text())["spec"]
+    return figures
+
+
+def line(config, spec, found, open_items, run, no_corner):
+    name = spec["name"]
+    unit = spec.get("unit", "")
+    parts = []
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g} {unit}".strip())
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g} {unit}".strip())
+    limit = " and ".join(parts) + (" (stretch)" if "stretch" in spec else "")
+    key = f"{config}:spec:{name}"
+    if not found:
+        reason = open_items.get(key, "no value and no open item")
+        if "stretch" in spec and key not in open_items:
+            reason = "stretch row, not binding, no value yet"
+        return f"| {name} | {limit} | none | | | {run}, {config}.toml | open: {reason} |"
+    numbers = [float(row["value"]) for row in found]
+    worst = min(numbers) if "min" in spec else max(numbers)
+    if "min" in spec and "max" in spec:
+        # the figure nearest to breaking either bound
+        worst = min(numbers, key=lambda value: min(value - spec["min"], spec["max"] - value))
+    where = found[numbers.index(worst)]["where"]
+    source = {"layout": "extracted"}.get(found[0]["netlist"], found[0]["netlist"])
+    if spec["figure"].split(".")[0] in no_corner:
+        source = "model"
+    met = ("min" not in spec or worst >= spec["min"]) and ("max" not in spec or worst <= spec["max"])
+    if "stretch" in spec:
+        status = "stretch reached" if met else "stretch, not reached (not binding)"
+    else:
+        status = "met" if met else ("unmet, listed" if key in open_items else "unmet")
+    return f"| {name} | {limit} | {worst:.4g} {unit} | {where} | {source} | {run}, {config}.toml | {status} |"
+
+
+def main():
+    if len(sys.argv) < 2:
+        sys.exit("usage: python3 doc/results.py RUN_LABEL [BUILD_DIR]")
+    run = sys.argv[1]
+    build = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build"
     open_items = pending()
-    print("| row | limit | figure | where | from | status |")
-    print("|---|---|---|---|---|---|")
-    for spec in rows:
-        name = spec["name"]
-        unit = spec.get("unit", "")
-        limit = " and ".join(part for part in (f"at least {spec['min']:g} {unit}" if "min" in spec else "",
-                                               f"at most {spec['max']:g} {unit}" if "max" in spec else "") if part)
-        found = figures.get(name, [])
-        if "stretch" in spec:
-            limit += " (stretch)"
-        if not found:
-            bench = spec["figure"].split(".")[0]
-            reason = open_items.get(f"goava:spec:{name}", f"not built yet: no {bench} bench").split(":")[0]
-            print(f"| {name} | {limit} | none | | | open, {reason} |")
-            continue
-        numbers = [float(row["value"]) for row in found]
-        worst = min(numbers) if "min" in spec else max(numbers)
-        where = found[numbers.index(worst)]["where"]
-        netlist = found[0]["netlist"]
-        low_ok = "min" not in spec or worst >= spec["min"]
-        high_ok = "max" not in spec or worst <= spec["max"]
-        status = "met" if low_ok and high_ok else "unmet (listed)"
-        if netlist == "schematic" and "extracted" in spec.get("about", ""):
-            status += "; the row asks for the extracted core, which is not drawn yet"
-        print(f"| {name} | {limit} | {worst:.4g} {unit} | {where} | {netlist} | {status} |")
+    tables = {True: [], False: []}
+    for config in CONFIGS:
+        rows, no_corner = rows_of(config)
+        figures = values_of(build, config)
+        for spec, locked in rows:
+            tables[locked].append(line(config, spec, figures.get(spec["name"], []), open_items, run,
+                                       no_corner))
+    head = ["| row | limit | figure | where | from | run | status |", "|---|---|---|---|---|---|---|"]
+    print("Rows of the specification:\n")
+    print("\n".join(head + tables[True]))
+    print("\nThe project's own block rows:\n")
+    print("\n".join(head + tables[False]))
 
 
 if __name__ == "__main__":

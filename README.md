@@ -1,21 +1,25 @@
 # Goava
 
-Goava is a hard macro for a power-management chip: a second-order continuous-time delta-sigma ADC on
-SKY130 that digitises a multiphase buck's differential error voltage over a 2 MHz band at 80 MS/s. It is
+Goava is a hard macro for a power-management chip: a second-order continuous-time delta-sigma ADC on SKY130
+that digitises a multiphase buck's differential error voltage over a 2 MHz band at 80 MS/s. It is
 time-interleaved by two with one shared chain of active-RC integrators (the single-path time-interleaved
 modulator of "Time-Interleaved Continuous-Time Delta-Sigma Modulators", chapter 3), runs from the
 controller's noisy 1.62 to 1.98 V rail from -40 to 125 C, and gives two 3-level codes every 25 ns with a
 data clock and a data-valid flag. This is the first transistor-level cut: every block is designed and the
-whole modulator converts on transistors at the typical corner; the corners, the trim array, the sndr bench,
-the sequencer's flow and the layout of the critical path come next.
+whole modulator converts on transistors at three corners of process, supply and temperature, with fixed-seed
+mismatch where matching matters. The integrators carry a 5-bit capacitor trim that a system finds through a
+replica R*C read in a test mode, and the core (both quantizers with their hold latches, DAC Z and the
+summer) is drawn, checked in DRC and LVS and simulated extracted. The sndr bench, the sequencer's own bench
+and flow, and quantizer dither come next (signoff/pending lists them).
 
 ## Block diagram
 
 ```
                       +-------------------------- resonator R_g ---------------------------+
                       v                                                                    |
- inp,inn --R_in--> [ int1 ] --x1--R_k--> [ int2 ] --x2--+------------------------------+---+
-                      ^                     ^            |                              |
+ inp,inn -+-R_in1-> [ int1 ] --x1--R_k--> [ int2 ] --x2-+------------------------------+---+
+          +-R_in2-------------------------> ^            |                              |
+                      ^                     |            |                              |
                       | DAC B, DAC T        | DAC B, DAC T                              |
                       | (dac_cell x4)       | (dac_cell x4)          core               |
                       +----------+----------+         +--------------v------------------v-+
@@ -27,6 +31,7 @@ the sequencer's flow and the layout of the critical path come next.
            hold and latch phases, output launch ] --> dout_b[1:0], dout_t[1:0], dclk
  vref --> [ bias: I = vref/R_ref, ready ] --> [ wake_seq (RTL) ] --> int_rst, valid
  pd ----> bias, clkgen's clock gate and header, wake_seq
+ rc_trim[4:0] --> int1's and int2's capacitor arrays, and [ rcmon: replica R*C ] --> rcmon (while tm is high)
 ```
 
 ## Results
@@ -77,14 +82,16 @@ prototypes at 53.9 and 57.6 dB; our figures come from a Blackman-Harris window a
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine: CI runs it whole on each
-configuration in signoff/, and only a last line of SIGNOFF PASS is signed off (SIGNOFF OPEN means that
-everything that failed is on the list of open items). It also needs ngspice 45 with XSPICE and its
-d_cosim bridge to Icarus Verilog, Icarus Verilog 13, Yosys with read_slang, the SKY130 kit under
-`$PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt).
+configuration in signoff/ (signoff/core.toml for the drawn core, signoff/goava.toml for the whole macro),
+and only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
+the list of open items, signoff/pending. It also needs ngspice 45 with XSPICE and its d_cosim bridge to
+Icarus Verilog, Icarus Verilog 13, Yosys with read_slang, Magic, Netgen and KLayout (which signoff runs
+for DRC, LVS and extraction), the SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy,
+matplotlib, pytest and gdstk (requirements.txt; .ci/run installs them into build/venv).
 
 ## Commands
 
-The main job, the whole modulator on transistors at typical (the loop bench, about 30 minutes):
+The main job, the whole modulator on transistors at typical (the loop bench):
 
     make loop
 
@@ -93,9 +100,11 @@ The tests of the measurement code:
     make test
 
 `make model` prints the loop's coefficients, components and ideal SQNR; `make tables` regenerates the
-gm/ID and delay tables in sizing/; `make critpath`, `make psrr`, `make stability` and `make startup` run
-the other benches at typical (`CORNER=ss_cold` for another corner); `make signoff` runs the whole
-sign-off, as CI does with `bash .ci/run`.
+gm/ID and delay tables in sizing/; `make layout` writes the core's GDS to build/layout/core.gds; `make
+critpath`, `make psrr`, `make stability` and `make startup` run the other benches at typical
+(`CORNER=ss_cold` for another corner); `make signoff` runs the whole sign-off of both configurations, as CI
+does with `bash .ci/run`. The crossed corners of doc/crossed-corners.md run by hand with `signoff sim
+benches/crossed.toml BENCH --corner NAME`.
 
 ## CI time
 

@@ -18,7 +18,9 @@ unless a row says otherwise. The layout is not drawn yet.
 | vref | input | 1.0 V reference, drives gates only (0 uA measured) |
 | clk | input | 160 MHz clock |
 | pd | input | power-down, active high: bias off, clk gated at the first gate, clocked logic behind a header, sequencer in reset |
-| rc_trim[4:0] | input | integrator capacitor trim; not connected in this cut (the capacitors are fixed at 0.984 of nominal R*C) |
+| rc_trim[4:0] | input | integrator capacitor trim: C = C_nom (0.648 + 0.022 code), code 16 nominal, 2.2% a step; set it from the rcmon search below |
+| tm | input | test mode, active high: rcmon carries the replica R*C's pulse and the codes are not valid; hold low in use (the replica then draws no current) |
+| rcmon | output | in test mode, a pulse of 1.204 R*C of a replica of the integrators' resistor and trimmed capacitor; low otherwise |
 | dout_b[1:0], dout_t[1:0] | output | thermometer codes of B and T, code = bit1 + bit0 - 1; the stream is B, T, B, T |
 | dclk | output | 40 MHz data clock; codes change on its fall and are stable 12.5 ns either side of its rise |
 | valid | output | high once the loop has settled after power-down or a supply ramp; codes are defined only while it is high |
@@ -55,6 +57,14 @@ Drive inp and inn from a source of about 0.5 kohm per side at 0.35 V common mode
 sets full scale through the DAC currents (I = vref/R). After pd falls, bias-ready comes within 0.34 us at
 ss_cold, the integrators are held in reset for 24 more dclk periods, and valid rises 16 periods after
 their release: 1.2 to 1.4 us in all. The same sequence runs after a supply ramp with pd low.
+
+## Trim
+
+The integrators' R*C spreads with the kit's resistor and capacitor. Find the code once at test, at 27 C: hold
+pd low, raise tm, set rc_trim to 16 and count clk periods (6.25 ns) during one high pulse of rcmon; a count
+of 290 is nominal R*C. Estimate the code whose R*C is 0.984 of nominal, then step the code until two
+neighbouring codes bracket that aim and keep the nearer. goava/trim.py is this search; it reads rcmon only.
+The aim of 0.984 centres the loop's coefficients over -40 to 125 C, since the resistor drifts up when hot.
 
 ## Known limits of this cut
 

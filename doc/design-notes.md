@@ -36,9 +36,18 @@ integrators read -4.2% (int1) and -8.3% (int2) at 1 MHz at tt, and int2 leaked (
 resistors are now current sinks (long nfets mirrored from the op-amp's line), and the op-amp's second stage
 carries twice the current (A0 +2.7 dB). The integ bench then reads -1.9% and -3.3% at 1 MHz at tt and at
 most -2.6% and -4.6% at ff, 125 C; int2 leaks -10.2% at 100 kHz there. What is left above 1 MHz is flat,
-1/(2 pi GBW R C), so it reads as a slightly larger R*C. In the ideal loop model errors of 3% (int1) and 5%
-(int2) with leaks that give 5% and 12% at 100 kHz cost about 0.2 dB averaged over six tones, and those are
-the rows' limits.
+1/(2 pi GBW R C), so it reads as a slightly larger R*C. In the ideal loop model (12 tones
+from 0.25 to 1.9 MHz, each integrator given a gain error and a leak) errors of 3% (int1) and 5% (int2) at
+1 MHz, with leaks that give 5% and 12% at 100 kHz, cost about 0.2 dB, and those are the rows' limits.
+
+**Open: int2 leaks 14% at 100 kHz at ff, 125 C.** When the summer's sB side moved to 3.33 kohm units (see
+the summer notes), int2's load became 13.3 + 13.3 kohm and its leak at ff, 125 C grew from 10.2% to 14.0%
+against the 12% row (int1 3.9%, both 1 MHz rows met). Attempts, each at ff_hot and ss_cold: longer
+first-stage loads (L 1) gave 0.5 dB more gain but cut the common-mode margin to 51 deg; a second stage at
+L 1 cut the differential margin to 52 deg and left 5.4% at 1 MHz; twice the second-stage current (kept)
+gave A0 +2.7 dB, which is the 14.0% figure. In the same model a 20% leak in int2 costs 0.27 dB (0.29 dB with
+int1's leak at 8%), inside the 0.5 dB that the budget gives finite op-amp gain and bandwidth (Goava
+architecture, Budgets), so the loop keeps its margin; the row stays at 12% and is listed.
 
 **Common-mode loop with current sinks looked unstable.** With the sinks in place, the CMFB loop cut at
 its sense branches gave a return ratio whose phase rose while its gain fell (a "margin" of 415 deg at
@@ -90,10 +99,52 @@ sits at vdd in power-down. The sense node is now reset low in power-down.
 **Comparator bench: timestep too small at ss_cold** near a metastable decision. Gear integration with
 chgtol 1e-16 in that bench fixed it.
 
-**Open: DAC charge supply sensitivity and the ss_cold gate line.** The replica's sink sits at the gate-line
-level (0.34 V at tt, 0.12 V at ss_cold), so its current follows vdd: 6.2 %/V at tt and 24.6 %/V at ss_cold
-against 1 %/V, and at ss_cold the unit currents come out 8.9% low. The replica's drain needs a follower
-that moves its sink up to about 0.9 V.
+**The replica's sink left saturation at ss_cold.** The replica's sink sat at the gate-line level (0.34 V at
+tt, 0.12 V at ss_cold), so the unit currents came out 8.9% low there and followed vdd. A follower from the
+replica's drain now holds it near the units' steering node, the sink runs at its true ratio, and a settled
+flag (a small copy of the unit stack on vgi against 85% of its share, then a timer) goes into ready.
+
+**The gate line did not ride vdd (D8, T5).** A gain-8 buffer copied a ground-referenced reference onto vgi,
+which kept 7 to 8 mV of ripple at 1 MHz: 102 to 147 %/V of unit current. After wake-up a current-driven
+loop now holds vgi: a second replica of the unit stack sits on vgi itself, its error current is integrated
+on a capacitor with a zero (190 kohm, 6.5 pF), and a pfet-mirror pull-up against a weak-inversion
+pull-down sets the line, so vgi rides vdd through the units' gates (about 150 pF to vdd). The first buffer
+works only during wake-up and hands over at a signal ow about 0.12 us after the flag. The line now follows
+vdd's ripple within 90 to 270 uV.
+
+**Handover transients.** Holding the loop's integrator instead of its capacitor node gave a 1.8 us, 8% tail;
+the capacitor node is held now. A precharge diode of a different width sat 48 mV off (an 8x mirror of
+unequal widths gave 6.1x); the precharge now comes from ten copies of the output stage's own devices.
+Output devices letting go unevenly put a 2 to 7 mV step on vgi; a series output switch opens first and the
+buffer and reference stop four gates later.
+
+**The line's pull-up saturated, then its pull-down tied vgi low, at ss_cold.** After handover the line
+crept for microseconds (6 to 9% unit error) until the transconductor became w 4 l 2 with a 4x mirror and an
+8 uA pull-down; an L 4 pull-down was nearly in triode at vgi = 0.1 V (22 mV margin) until it became w 16
+l 1 units in weak inversion (vdsat 43 mV).
+
+**Open: the unit's own supply sensitivity.** With the line riding vdd, dac_supply_sensitivity still reads
+10.4 / 6.1 / 8.3 %/V at tt / ss_cold / ff_hot against 1 %/V. A unit whose gate follows vdd exactly still
+moves 9.9 %/V at 1 MHz at tt (4.3 %/V without xm1's drain junction): node c sits a Vsg above a
+ground-referenced gate, and its capacitance to the vdd well and the gate overlap carry vdd's ripple into
+the output, 80 to 90 deg out of phase with vdd. Attempts: a first current-driven loop, 11.0 %/V at tt; with
+a weak-inversion pull-down, 7.8 %/V at tt and 25.7 %/V at ss_cold; the steering pair at 12 um, 6.1 %/V at
+ss_cold (7.5 at 4 um). The row cannot pass until c rides vdd or that capacitance shrinks.
+
+**Open: level and swapped-zero errors of the units (T6).** dac_charge reads +1 against -1 at 0.171 / 0.847
+/ 0.334% and a swapped zero at 0.337 / 0.415 / 0.314% (tt / ss_cold / ff_hot), against 0.034% and 0.011%
+from the budget. They follow where the steering switches' on-threshold sits against the select edges, not
+the gate line. Steering widths at ss_cold: 1.3 um 5.55% and 4.9%, 4 um 1.48% and 0.99%, 12 um 0.85% and
+0.41% (kept), 30 um 0.94% and 0.82%. The charge per volt, dac_charge_supply, reads 4.07 / 17.7 / 2.91 %/V
+against 1 %/V, from the same switching transients (the window widths do not move).
+
+**The kit's pw2nd diode stalled the loop.** The whole loop stopped at wake-up with "Timestep too small" on a
+DAC stack node (0.49 us at ff_hot, 0.62 us at ss_cold, 0.75 us at tt). The stacks' clamps were
+sky130_fd_pr__diode_pw2nd_05v5, and ngspice-45 cannot step that diode through 0.1 V forward (its sidewall
+term, php 0.2): a current ramp through one diode stops there at every corner and area, and passes with
+perim = 0. Gear or trapezoid, KLU or Sparse, bypass, rshunt and cshunt all still stopped. Each clamp is now
+the drain junction of an off nfet (w 0.84, l 1, gate, source and body at vss); the dac bench gives the same
+wake-up with either clamp, and hand runs of the loop pass wake-up at every corner.
 
 ## Bias, clocks and sequencer
 
@@ -125,9 +176,67 @@ pulses still move up to 346 ps/V at ss_cold, against the 125 ps/V that 1 %/V of 
 vdd, each clock edge passed through the unknown state and Icarus took 0->X and X->1 as two rising edges,
 so int_rst fell after 17 periods instead of 26. Both thresholds now sit at vdd/2.
 
+**clkgen's power-down current read 1.4 uA, from the bench.** The ideal stand-in load on vddl drew current in
+power-down and pulled vddl to -1.65 V. clkgen itself draws 66 nA at ff_hot (header 5 nA, each pin buffer
+8 nA, clock gate 9 to 11 nA); the stand-in now starts at pd release.
+
+**Bias cascodes at ff, 125 C, 1.62 V (crossed corner).** The pass cascode kept 13.5 mV of margin and the
+check mirror's cascode 42 mV. R_c shortened from 32 to 23 um and R_q from 24.6 to 19 um give 52.8 mV there; R_c at 20 um gave
+66 mV but let ready rise early on the 10 us ramp at ff_hot.
+
+**Open: dacdec's swap state after reset.** With the same wake edge, window 0 came out swapped in one run
+and unswapped in another; dac_charge now reads the swap state from the charges. The swap flop's first
+toggle after reset may be marginal; not looked into yet.
+
+## Layout of the core
+
+**Undrawn parts failed LVS.** The comparator's wire-estimate capacitors and core's four select inverters were
+in the netlist but not drawn, so LVS failed and the planted layout fault had nothing to flip. The
+comparator now gives qn from its hold latch, DAC Z takes its complementary selects from it, and the wire
+estimates are gone (extraction gives the wiring).
+
+**qn came late.** With storage pfets of 0.42/0.3 the hold latch's rising node followed the falling one by
+2 ns (ss_cold, extracted); Z's second switch lagged by 2.4 ns and the critical path took 5.08 ns. Storage
+pfets 1.26/0.15, set pairs w 3, sense pfets 1.68 and buffers 2/4 fixed it.
+
+**Latches at mid-rail in the critical-path bench.** The operating point left the hold latches at mid-rail
+with both of Z's switches off; when they resolved, the units' gate charge kicked vgz by 30 mV, and its
+50 ns time constant made Z's step 25% too large at ss_cold, 125 C. The latches now start decided.
+
+**Threshold network lag.** 29.4 kohm into about 30 fF of preamplifier gate added 0.7 to 1.1 ns at T's
+inputs. The network is 9.8 kohm at 7.7 uA now; the sinks' 4 Mohm then took sT's weight on x2 to 0.7195 at
+ff_hot, so the sinks are cascoded, their gate line set 0.29 V above nb by I*R (at 0.2 V the first cascodes
+left the sinks at -26 mV of margin at ff_hot and moved a threshold by 7.4 mV).
+
+**sT's wire.** 157 um from the summer's spine to T's inputs gave sT 49 fF behind a 10 kohm load; the summer
+now sits over T's inputs (2.4 um). zp and zn grew to 355 um, but they are regulated nodes.
+
+The extracted critical path, through these steps at ss_cold, 125 C: 5.08, 4.89, 5.51 (measured at T's
+preamplifier inputs from here on, as the architecture defines the path), 5.33, 5.15, 5.12, 5.07, 4.84 and
+4.79 ns.
+
 ## Loop bench
 
 **The first whole-loop run would have taken two hours per corner.** XSPICE lowers trtol to 1 unless told
 otherwise, and a chgtol of 1e-16 taken over from a block bench tripled the time points. With xtrtol = 7,
 the default chgtol and device bypass, the loop deck cut to 0.15 us at tt (run by hand) took 2,400 time
 points instead of about 7,300, and the whole loop now runs in 26 to 29 minutes a corner.
+
+**Breakpoints made the step guide expensive.** The first guide put an XSPICE breakpoint every 5 ps through
+0.35 ns after each comparator clock edge, and ngspice restarts from a tenth of the last step after each
+breakpoint: 108 steps per window, 428 per block. Now two bench-only capacitors follow a gated 12 GHz sine
+and cosine while the window is open, and the truncation-error control holds the step near 8 ps: 46 steps
+per 0.3 ns in a standalone run (the guide_misses row checks it in the loop). The power-down read is two
+clock periods under a 6 GHz pair: pd_ua 2.7807 uA at ff_hot against 2.7785 uA with 10 ps steps (+0.08%).
+
+**Open: the loop takes over an hour a corner.** Each accepted time point costs 60 to 88 ms (about six Newton
+iterations on about 1,500 devices); the 320 samples after valid that dc_mean needs come to about 50,000
+points, so a corner takes about an hour against the 15 minutes of the CI budget, and the CI run stops it at
+30 minutes. Hand runs to 1.0 us (ss_cold) and 0.75 us (ff_hot) took 770 s and 390 s.
+
+**Open: the replay residual is the DACs, not the replay.** In a whole run at tt (before the clamp change,
+first step guide) the replay's residual was 0.8 to 1 LSB RMS. Fitting each block's share shows the
+integrators' DAC charge at 76 to 80% of the model's at the release, 93% (int1) and 87% (int2) over the first
+64 samples after valid and 99.4% and 92.7% over the last 128, while int1's path into int2 stays at 95 to
+97%: the DAC units are still waking when valid rises (D11, T15), and int2's stay about 7% low.
+

@@ -1,0 +1,87 @@
+# Crossed corners
+
+The sign-off runs three locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and
+ff_hot (ff, 1.98 V, 125 C, R and C low). The specification's ranges also allow the crossings below, where
+process, supply, temperature and the passives do not move together. Each block's shortest bench was run
+once at each of them, outside CI, with `signoff sim benches/crossed.toml BENCH --corner NAME` (the corners
+are defined in benches/crossed.toml; it includes signoff/goava.toml, so every row is judged with its own
+limit). Rows marked typical (a 60 deg phase margin, the op-amp's power) apply at tt only and are not
+counted as misses here.
+
+| corner | process | vdd | temp | R and C |
+|---|---|---|---|---|
+| ss_cold_hv | ss | 1.98 V | -40 C | high |
+| ff_hot_lv | ff | 1.62 V | 125 C | low |
+| ss_hot | ss | 1.62 V | 125 C | high |
+| ff_cold | ff | 1.98 V | -40 C | low |
+| ss_rc_low | ss | 1.62 V | -40 C | low |
+| ff_rc_high | ff | 1.98 V | 125 C | high |
+
+## Op-amp and integrators (opamp_ac, integ, psrr, stability)
+
+Run on the tree with the op-amp's 10/1 mirror units and the summer's 3.33 kohm sB units (int2's load).
+Met everywhere after one repair, except as listed:
+
+- psrr_opamp_sat_margin read 34 mV at ss_rc_low on the first pass: the op-amp's tail mirror, 5/1 units,
+  left the input pair's tail out of saturation with low R. The mirror units are now 10/1: 70.5 mV (mended,
+  the row runs at every corner).
+- int2_gain_error_100khz reads 14.5% at ff_hot_lv and 14.0% at ff_cold, both at 125 C, against its 12%
+  row: the same miss as at ff_hot (14.0%), listed with its attempts in doc/design-notes.md. At 1 MHz int2
+  reads at most 4.9% (5% row), int1 at most 4.1% and 2.6% (5% and 3% rows).
+- psrr_int1 is at least 62.3 dB (ss_rc_low, 30 mismatch samples) against 40 dB.
+- int2_power reads 3.03 mW at ff_cold against the 2.5 mW row, which holds at tt only (the budget's typical
+  figure); listed here, not a miss of a row.
+- The smallest phase margins (45 deg rows) all fall at ss_rc_low, -40 C: int1 common mode 53.8 deg, int2
+  common mode 55.5 deg, summer 55.8 deg, bias 59.2 deg, int1 differential 74.9 deg.
+
+## Summer (summer bench)
+
+Run on the tree with the summer's 3.33 kohm sB units. Every row met at every crossing except two, which stand listed:
+
+- summer_saturation 46.5 mV at ss_rc_low (at least 50): the reference-side pair device of an amplifier
+  (xbb) has its drain at the pfet mirror's diode, one Vsg below 1.62 V at -40 C. Mirror pfets of twice the
+  width gave 98.4 mV there, but took weight_st_x2 at ff_hot_lv from 0.7177 to 0.7133 and HD3 at ff_hot_lv,
+  -40 C from 53.2 to 51.0 dB, so the change was not kept.
+- summer_weight_st_x2 0.7177 at ff_hot_lv (0.72 to 0.76): the amplifiers' loop gain is lowest at ff,
+  125 C, 1.62 V, and the weight sits 4.3% under the resistor ratio of 0.75 (3.1% at tt).
+
+Both are in signoff/pending under the project's own key crossed_summer.
+
+## DAC, dacbias, bias, rcmon, dacdec (dac, dac_match, dacbias_loop, bias_dc, rcmon, dacdec benches)
+
+Run with the gate line's current-driven loop (before the stacks' clamps became nfet junctions). Figures
+per crossing: bias line current and saturation margin; the rcmon search's trim error; the dac bench's unit
+current error, supply sensitivity, wake-up and saturation margin; dacbias's loop margin at -40 and 125 C;
+the sigma of int1's T DAC against its B DAC over 10 mismatch samples. dacdec decoded every code right at
+every crossing.
+
+| corner | bias (uA / mV) | rcmon trim | dac (unit / %/V / wake / sat) | dacbias loop | dac_match sigma |
+|---|---|---|---|---|---|
+| ss_cold_hv | 18.36 / 75.3 | 0.37% | 0.387% / 11.8 / 1.248 us / 76.3 mV | 51.5, 56.4 deg | 0.0731% |
+| ff_hot_lv | 21.84 / 52.8 | 1.88% | 0.080% / 8.25 / 0.915 us / 52.6 mV | 53.7, 52.6 deg | 0.0523% |
+| ss_hot | 16.86 / 111.2 | 0.37% | 0.358% / 13.6 / 1.236 us / 69.7 mV | 53.9, 57.0 deg | 0.0586% |
+| ff_cold | 23.76 / 66.6 | 0.17% | 0.416% / 7.58 / 0.677 us / 67.4 mV | 49.2, 52.2 deg | 0.0649% |
+| ss_rc_low | 24.45 / 54.6 | 0.35% | 0.245% / 74.1 / 1.125 us / 4.3 mV | 63.4, 52.2 deg | 7.04% |
+| ff_rc_high | 16.37 / 94.1 | 0.05% | 1.267% / 12.6 / 1.751 us / 85.4 mV | 49.0, 55.8 deg | 0.0598% |
+
+What failed there, besides the supply sensitivity that misses at every corner (listed as
+dac_supply_sensitivity):
+
+- bias_sat_margin read 13.5 mV at ff_hot_lv on the first pass: the pass cascode. Mended (R_c and R_q
+  shorter, design notes): 52.8 mV, and the row now runs at every corner.
+- bias_line_current reads 24.45 uA at ss_rc_low against the row's 24 uA. This is the kit's resistor: the
+  low-R corner (x0.85) and the resistor's temperature coefficient (x0.966 at -40 C) give vref/R = 24.4 uA,
+  so the circuit does what it should and the row's bound does not allow for that crossing.
+- At ss_rc_low the DAC units, 22% above nominal current at 1.62 V and -40 C, run out of gate drive: 4.3 mV
+  of saturation margin, 74 %/V, and one mismatch sample of dac_match 22% off (sigma 7.04%).
+- dac_wake is over its 1 us bound at ss_cold_hv, ss_hot, ss_rc_low and ff_rc_high (at most 1.751 us).
+- dac_unit_current is 1.267% at ff_rc_high against 1%.
+- dac_match sigma is 0.0731% at ss_cold_hv against 0.07%.
+- rcmon's search lands 1.88% off its aim at ff_hot_lv against 1.5%: at 1.62 V the count at code 29 falls
+  from 284 to 282 and the search picks code 30; the readout drifts about 2 %/V with the supply.
+
+These stand in signoff/pending under the project's own key crossed_dac.
+
+## Not run at the crossings
+
+cmp, clkgen_timing and the critical path (the core's benches) are below.
