@@ -32,7 +32,7 @@ First round
        RZ DACs.
      - High
      - A clocked hold latch after each comparator, open only while its comparator latches.
-     - loop (dac_select_errors); critpath includes the hold latch.
+     - loop (dac_select_errors); critpath includes the hold latch; the loop's rows are not measured in the CI run of 2026-12-21 (time-out).
    * - D3
      - A source-coupled summer cannot follow the integrators' swing, and DAC Z had no compliance.
      - High
@@ -42,19 +42,20 @@ First round
      - Threshold ladders on vref pulled it down through the system's 1 kohm, so full scale moved by 10%.
      - High
      - vref drives gates only; thresholds are I*R from the bias current.
-     - loop (vref_ua).
+     - loop (vref_ua); the loop's rows are not measured in the CI run of 2026-12-21 (time-out).
    * - D5
      - Codes were retimed on the clock edge at which the receiver samples them.
      - Medium
      - Codes are launched on dclk's fall and sampled on its rise, 12.5 ns apart.
-     - loop (unstable_dclk_edges).
+     - loop (unstable_dclk_edges); the loop's rows are not measured in the CI run of 2026-12-21 (time-out).
    * - D6
      - Channel DAC mismatch folds the large noise near fs/2 into the band; the 0.25% unit figure came from
        a 16-level design.
      - High
      - int1's units at 0.07% (about 1,500 um2 each), matched windows, unit swapping at zero codes, and a gate
        line brought up fast at wake-up.
-     - sndr_model_mismatch (not built yet); dac bench (unit currents, gate-line wake).
+     - dac_match (dac_channel_mismatch: sigma 0.088% over 10 samples against 0.07%, listed); dac (unit
+       currents, gate-line wake, met); sndr_model_mismatch (not built yet).
    * - D7
      - The trim is set at 27 C, but res_high_po drifts +6.2% by 125 C, and no row judged the hot end.
      - High
@@ -66,7 +67,8 @@ First round
      - High
      - Cascoded units with the gate line referenced to vdd; windows from same-polarity edges through
        matched cells; a supply-sensitivity block run feeds the model.
-     - dac bench (charge supply sensitivity); clkgen bench (window width per volt).
+     - clkgen_window_supply (met); dac_supply_sensitivity and dac_charge_supply (unmet, listed with their
+       attempts); the gate line now rides vdd, the units themselves carry the rest.
    * - D9
      - About 1,100 MOSFETs over 6 us make the loop run too long for CI.
      - Medium
@@ -76,7 +78,8 @@ First round
      - Flip-flop leakage at 125 C pushes the power-down current over 5 uA.
      - Medium
      - Clocked logic, DAC drivers and latches behind a pd-controlled pfet header.
-     - loop (pd_ua at ff_hot).
+     - loop (pd_ua at ff_hot): not measured in CI (loop time-out); a hand run to 0.75 us read 2.78 uA.
+       Block rows opamp_pd_current, bias_pd_current, clkgen_pd_current met.
    * - D11
      - Wake-up ran on a fixed timer, so a slow bias passed every row while the first codes after valid were
        wrong.

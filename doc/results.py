@@ -11,6 +11,7 @@ row with no value is shown with the reason that signoff/pending gives for it.
 """
 
 import csv
+import fnmatch
 import sys
 import tomllib
 from pathlib import Path
@@ -61,6 +62,9 @@ def line(config, spec, found, open_items, run, no_corner):
         parts.append(f"at most {spec['max']:g} {unit}".strip())
     limit = " and ".join(parts) + (" (stretch)" if "stretch" in spec else "")
     key = f"{config}:spec:{name}"
+    # a pending key may hold * in its name and item
+    key = next((row for row in open_items if row == key), None) or next(
+        (row for row in open_items if "*" in row and fnmatch.fnmatchcase(key, row)), key)
     if not found:
         reason = open_items.get(key, "no value and no open item")
         if "stretch" in spec and key not in open_items:

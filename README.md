@@ -36,48 +36,160 @@ and flow, and quantizer dither come next (signoff/pending lists them).
 
 ## Results
 
-From the sign-off run of 2026-12-20 (`signoff run signoff/goava.toml`, the whole run, schematic netlists
-with estimated wire loads; its table is build/signoff/goava/spec/table.md). Each figure is the worst over
-the corners the row names (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, R and C high; ff_hot: ff, 1.98 V,
-125 C, R and C low). Unmet rows stand in signoff/pending with their reason.
+From the CI run of 2026-12-21 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores: `signoff run
+signoff/core.toml` ended SIGNOFF PASS, `signoff run signoff/goava.toml` SIGNOFF OPEN, every failed item on
+signoff/pending). Each figure is the worst over the corners and temperature ends the row names (tt: 1.8 V,
+27 C; ss_cold: ss, 1.62 V, -40 C, R and C high; ff_hot: ff, 1.98 V, 125 C, R and C low). "from" names the
+netlist: extracted (the drawn core, capacitance extracted), schematic, or model. In goava.toml the critical
+path's deck holds the extracted core and kit inverters that have no layout, so signoff names it schematic
+there; core.toml gives the same path extracted. Made by `python3 doc/results.py "CI run of 2026-12-21"
+BUILD` from that run's values.
 
-Made by `python3 doc/results.py` from that run's values.
+Not measured in that run: every figure of the loop bench (dc_mean, wakeup, pd_current, active_power and the
+loop's own rows), because the loop stops at its 30-minute time-out at every corner; a whole loop takes about
+an hour a corner (signoff/pending, loop_time; doc/design-notes.md, Loop bench).
 
-| row | limit | figure | where | from | status |
-|---|---|---|---|---|---|
-| dc_mean_typical | at most 1 % FS | 0.3906 % FS | tt | schematic | met |
-| dc_mean | at most 1 % FS | 2.734 % FS | ss_cold | schematic | unmet (listed) |
-| critical_path_delay | at most 5 ns | 2.008 ns | ss_cold temp=125 | schematic | met; the row asks for the extracted core, which is not drawn yet |
-| critical_path_delay_stretch | at most 3.5 ns (stretch) | 2.008 ns | ss_cold temp=125 | schematic | met; the row asks for the extracted core, which is not drawn yet |
-| sndr_model | at least 54 dB | none | | | open, not built yet |
-| sndr_model_mismatch | at least 54 dB | none | | | open, not built yet |
-| sndr_model_stretch | at least 57 dB (stretch) | none | | | open, not built yet |
-| psrr_int1 | at least 40 dB | 55.47 dB | ss_cold sample 11 | schematic | met |
-| wakeup | at most 2 us | 1.377 us | ss_cold | schematic | met |
-| pd_current | at most 5 uA | 3.424 uA | ff_hot | schematic | met |
-| active_power | at most 23 mW | 4.978 mW | tt | schematic | met |
-| stability_int1_dm | at least 45 deg | 73.76 deg | ff_hot temp=-40 | schematic | met |
-| stability_int1_cm | at least 45 deg | 73.24 deg | ss_cold temp=-40 | schematic | met |
-| stability_int2_dm | at least 45 deg | 76.2 deg | ff_hot temp=-40 | schematic | met |
-| stability_int2_cm | at least 45 deg | 74.23 deg | ss_cold temp=-40 | schematic | met |
-| stability_summer | at least 45 deg | 61.45 deg | tt temp=-40 | schematic | met |
-| stability_bias | at least 45 deg | 60.02 deg | ff_hot temp=-40 | schematic | met |
-| startup_bias | at most 1 us | 0.2183 us | ss_cold ramp_ns=10 | schematic | met |
-| seq_bench | at most 0  | none | | | open, not built yet |
-| seq_reset | at most 0  | none | | | open, not built yet |
-| flow_setup_slow | at least 0 ns | none | | | open, not built yet |
-| flow_hold_slow | at least 0 ns | none | | | open, not built yet |
-| flow_setup_fast | at least 0 ns | none | | | open, not built yet |
-| flow_hold_fast | at least 0 ns | none | | | open, not built yet |
-| flow_violations | at most 0  | none | | | open, not built yet |
+Rows of the specification:
 
-pd_current leaves out the co-simulated sequencer's own leakage until its routed netlist exists (listed as
-sequencer_leakage). The critical-path rows ask for the extracted core; the figure here is the schematic's.
+| row | limit | figure | where | from | run | status |
+|---|---|---|---|---|---|---|
+| critical_path_delay | at most 5 ns | 4.893 ns | ss_cold temp=125 | extracted | CI run of 2026-12-21, core.toml | met |
+| critical_path_delay_stretch | at most 3.5 ns (stretch) | 4.893 ns | ss_cold temp=125 | extracted | CI run of 2026-12-21, core.toml | stretch, not reached (not binding) |
+| dc_mean_typical | at most 1 % FS | none | | | CI run of 2026-12-21, goava.toml | open: not measured: the loop bench stops at its 30-minute time-out; a whole run takes about an hour a corner (T12, loop_time below) |
+| dc_mean | at most 1 % FS | none | | | CI run of 2026-12-21, goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner (T12, loop_time below) |
+| critical_path_delay | at most 5 ns | 4.892 ns | ss_cold temp=125 | schematic | CI run of 2026-12-21, goava.toml | met |
+| critical_path_delay_stretch | at most 3.5 ns (stretch) | 4.892 ns | ss_cold temp=125 | schematic | CI run of 2026-12-21, goava.toml | stretch, not reached (not binding) |
+| sndr_model | at least 54 dB | none | | | CI run of 2026-12-21, goava.toml | open: not built yet: the sndr bench (trim search, block runs, then the model) comes in the last step |
+| sndr_model_mismatch | at least 54 dB | none | | | CI run of 2026-12-21, goava.toml | open: not built yet: needs the sndr bench and each sample's DAC block runs |
+| sndr_model_stretch | at least 57 dB (stretch) | none | | | CI run of 2026-12-21, goava.toml | open: stretch row, not binding, no value yet |
+| psrr_int1 | at least 40 dB | 64.46 dB | ss_cold sample 28 | schematic | CI run of 2026-12-21, goava.toml | met |
+| wakeup | at most 2 us | none | | | CI run of 2026-12-21, goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner (T12, loop_time below) |
+| pd_current | at most 5 uA | none | | | CI run of 2026-12-21, goava.toml | open: not measured: the loop bench stops at its 30-minute time-out; a hand run to 0.75 us read 2.78 uA at ff_hot against 5 uA |
+| active_power | at most 23 mW | none | | | CI run of 2026-12-21, goava.toml | open: not measured: the loop bench stops at its 30-minute time-out (T12, loop_time below) |
+| stability_int1_dm | at least 45 deg | 77.07 deg | ff_hot temp=-40 | schematic | CI run of 2026-12-21, goava.toml | met |
+| stability_int1_cm | at least 45 deg | 65.59 deg | ss_cold temp=-40 | schematic | CI run of 2026-12-21, goava.toml | met |
+| stability_int2_dm | at least 45 deg | 78.62 deg | ff_hot temp=-40 | schematic | CI run of 2026-12-21, goava.toml | met |
+| stability_int2_cm | at least 45 deg | 66.13 deg | ss_cold temp=-40 | schematic | CI run of 2026-12-21, goava.toml | met |
+| stability_summer | at least 45 deg | 60.89 deg | tt temp=-40 | schematic | CI run of 2026-12-21, goava.toml | met |
+| stability_bias | at least 45 deg | 60.8 deg | ff_hot temp=-40 | schematic | CI run of 2026-12-21, goava.toml | met |
+| startup_bias | at most 1 us | 0.2237 us | ss_cold ramp_ns=10 | schematic | CI run of 2026-12-21, goava.toml | met |
+| seq_bench | at most 0 | none | | | CI run of 2026-12-21, goava.toml | open: not built yet: the sequencer's self-checking bench comes in the last step |
+| seq_reset | at most 0 | none | | | CI run of 2026-12-21, goava.toml | open: not built yet: the Icarus reset test comes in the last step |
+| flow_setup_slow | at least 0 ns | none | | | CI run of 2026-12-21, goava.toml | open: not built yet: the sequencer's flow script comes in the last step |
+| flow_hold_slow | at least 0 ns | none | | | CI run of 2026-12-21, goava.toml | open: not built yet: the sequencer's flow script comes in the last step |
+| flow_setup_fast | at least 0 ns | none | | | CI run of 2026-12-21, goava.toml | open: not built yet: the sequencer's flow script comes in the last step |
+| flow_hold_fast | at least 0 ns | none | | | CI run of 2026-12-21, goava.toml | open: not built yet: the sequencer's flow script comes in the last step |
+| flow_violations | at most 0 | none | | | CI run of 2026-12-21, goava.toml | open: not built yet: the sequencer's flow script comes in the last step |
+
+The project's own block rows:
+
+| row | limit | figure | where | from | run | status |
+|---|---|---|---|---|---|---|
+| loop_dac_selects | at most 0 | none | | | CI run of 2026-12-21, goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_vref_load | at most 5 uA | none | | | CI run of 2026-12-21, goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_code_stability | at most 0 | none | | | CI run of 2026-12-21, goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_thermometer | at most 0 | none | | | CI run of 2026-12-21, goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_held_thermometer | at most 0 | none | | | CI run of 2026-12-21, goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_decisions | at most 0 | none | | | CI run of 2026-12-21, goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_step_guide | at most 0 | none | | | CI run of 2026-12-21, goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_pd_steps | at most 20 ps | none | | | CI run of 2026-12-21, goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_pin_codes | at most 0 | none | | | CI run of 2026-12-21, goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_code_inputs | at most 0 | none | | | CI run of 2026-12-21, goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_replay_rms | at most 0.1 LSB | none | | | CI run of 2026-12-21, goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_replay_max | at most 0.25 LSB | none | | | CI run of 2026-12-21, goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_replay_first | at most 0.25 LSB | none | | | CI run of 2026-12-21, goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_mean_mismatch | at most 1 % FS | none | | | CI run of 2026-12-21, goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_decisions_mismatch | at most 0 | none | | | CI run of 2026-12-21, goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_replay_mismatch | at most 0.25 LSB | none | | | CI run of 2026-12-21, goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| wake_ramp_order | at most 0 | 0  | tt | schematic | CI run of 2026-12-21, goava.toml | met |
+| wake_ramp_time | at most 2 us | 1.232 us | ss_cold | schematic | CI run of 2026-12-21, goava.toml | met |
+| small_dc_model | at most 0.05 % FS | 0.2 % FS | tt | model | CI run of 2026-12-21, goava.toml | unmet, listed |
+| opamp_a0 | at least 50 dB | 53.6 dB | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
+| opamp_gbw | at least 200 MHz | 361.5 MHz | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
+| opamp_swing | at least 0.59 V | 0.8156 V | ss_cold temp=125 | schematic | CI run of 2026-12-21, goava.toml | met |
+| opamp_sat_margin | at least 50 mV | 104.2 mV | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
+| opamp_pd_current | at most 250 nA | 6.748 nA | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
+| int1_power | at most 3.5 mW | 2.294 mW | tt | schematic | CI run of 2026-12-21, goava.toml | met |
+| int2_power | at most 2.5 mW | 2.295 mW | tt | schematic | CI run of 2026-12-21, goava.toml | met |
+| integ_sat_margin | at least 50 mV | 97.7 mV | ss_cold | schematic | CI run of 2026-12-21, goava.toml | met |
+| int1_vg_cm | at least 0.3 V and at most 0.4 V | 0.3618 V | ss_cold | schematic | CI run of 2026-12-21, goava.toml | met |
+| int2_vg_cm | at least 0.3 V and at most 0.4 V | 0.3641 V | ss_cold | schematic | CI run of 2026-12-21, goava.toml | met |
+| int1_out_cm | at least 0.6 V and at most 0.7 V | 0.6727 V | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
+| int2_out_cm | at least 0.6 V and at most 0.7 V | 0.6724 V | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
+| int1_gain_error_100khz | at most 5 % | 4.021 % | ff_hot temp=125 | schematic | CI run of 2026-12-21, goava.toml | met |
+| int1_gain_error_1mhz | at most 3 % | 2.607 % | ff_hot temp=125 | schematic | CI run of 2026-12-21, goava.toml | met |
+| int2_gain_error_100khz | at most 12 % | 14 % | ff_hot temp=125 | schematic | CI run of 2026-12-21, goava.toml | unmet, listed |
+| int2_gain_error_1mhz | at most 5 % | 4.808 % | ff_hot temp=125 | schematic | CI run of 2026-12-21, goava.toml | met |
+| int1_reset | at most 100 ns | 50.5 ns | ss_cold | schematic | CI run of 2026-12-21, goava.toml | met |
+| int2_reset | at most 100 ns | 53.76 ns | ss_cold | schematic | CI run of 2026-12-21, goava.toml | met |
+| psrr_opamp_sat_margin | at least 50 mV | 98.7 mV | ss_cold | schematic | CI run of 2026-12-21, goava.toml | met |
+| stability_int1_dm_typical | at least 60 deg | 79.46 deg | tt | schematic | CI run of 2026-12-21, goava.toml | met |
+| stability_int1_cm_typical | at least 60 deg | 69.59 deg | tt | schematic | CI run of 2026-12-21, goava.toml | met |
+| stability_int2_dm_typical | at least 60 deg | 80.67 deg | tt | schematic | CI run of 2026-12-21, goava.toml | met |
+| stability_int2_cm_typical | at least 60 deg | 70.46 deg | tt | schematic | CI run of 2026-12-21, goava.toml | met |
+| critpath_decision | at most 0 | 0  | tt temp=-40 | schematic | CI run of 2026-12-21, goava.toml | met |
+| cmp_decision | at most 1000 ps | 223.6 ps | ss_cold | schematic | CI run of 2026-12-21, goava.toml | met |
+| cmp_threshold_error | at most 7.5 mV | 1.895 mV | ss_cold | schematic | CI run of 2026-12-21, goava.toml | met |
+| quant_power | at most 1.25 mW | 0.3992 mW | tt | schematic | CI run of 2026-12-21, goava.toml | met |
+| cmp_saturation | at least 50 mV | 95 mV | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
+| cmp_decisions | at most 0 | 0  | tt | schematic | CI run of 2026-12-21, goava.toml | met |
+| cmp_offset_sigma_q1 | at most 7.5 mV | 4.761 mV | tt, sigma of 10 samples | schematic | CI run of 2026-12-21, goava.toml | met |
+| cmp_offset_sigma_q0 | at most 7.5 mV | 6.185 mV | tt, sigma of 10 samples | schematic | CI run of 2026-12-21, goava.toml | met |
+| cmp_threshold_search | at most 0 | 0  | tt sample 1 | schematic | CI run of 2026-12-21, goava.toml | met |
+| cmp_threshold_order | at most 0 | 0  | tt sample 1 | schematic | CI run of 2026-12-21, goava.toml | met |
+| summer_z_settle | at most 2 ns | 1.409 ns | ss_cold | schematic | CI run of 2026-12-21, goava.toml | met |
+| summer_hd3_st | at least 50 dB | 58.97 dB | ss_cold temp=-40 | schematic | CI run of 2026-12-21, goava.toml | met |
+| summer_hd3_sb | at least 50 dB | 65.73 dB | ss_cold temp=-40 | schematic | CI run of 2026-12-21, goava.toml | met |
+| summer_weight_st_x2 | at least 0.72 and at most 0.76 | 0.7213  | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
+| summer_weight_st_x1 | at least 0.288 and at most 0.306 | 0.2923  | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
+| summer_weight_sb_x2 | at least 0.72 and at most 0.76 | 0.7264  | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
+| summer_z_per_code | at least 0.288 V and at most 0.31 V | 0.2974 V | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
+| summer_output_level | at least 1.05 V | 1.098 V | ss_cold | schematic | CI run of 2026-12-21, goava.toml | met |
+| summer_power | at most 4 mW | 0.9878 mW | tt | schematic | CI run of 2026-12-21, goava.toml | met |
+| summer_saturation | at least 50 mV | 67.7 mV | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
+| dac_unit_current | at most 1 % | 0.3224 % | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
+| dac_supply_sensitivity | at most 1 %/V | 10.38 %/V | tt | schematic | CI run of 2026-12-21, goava.toml | unmet, listed |
+| dac_wake | at most 1 us | 0.9564 us | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
+| dac_saturation | at least 50 mV | 58.6 mV | ss_cold | schematic | CI run of 2026-12-21, goava.toml | met |
+| dac_settled_flag | at most 0 | 0  | tt | schematic | CI run of 2026-12-21, goava.toml | met |
+| dacbias_loop_pm | at least 45 deg | 49.22 deg | ff_hot temp=-40 | schematic | CI run of 2026-12-21, goava.toml | met |
+| dac_charge_supply | at most 1 %/V | 17.76 %/V | ss_cold | schematic | CI run of 2026-12-21, goava.toml | unmet, listed |
+| dac_level_error | at most 0.034 % | 0.8511 % | ss_cold | schematic | CI run of 2026-12-21, goava.toml | unmet, listed |
+| dac_swap_zero_error | at most 0.011 % | 0.4191 % | ss_cold | schematic | CI run of 2026-12-21, goava.toml | unmet, listed |
+| dac_channel_mismatch | at most 0.07 % | 0.08806 % | tt, sigma of 10 samples | schematic | CI run of 2026-12-21, goava.toml | unmet, listed |
+| rcmon_rc_error | at most 0.5 % | 0.2239 % | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
+| rcmon_trim | at most 1.5 % | 0.6096 % | tt | schematic | CI run of 2026-12-21, goava.toml | met |
+| rcmon_off_current | at most 10 nA | 7.167 nA | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
+| bias_line_current | at least 16 uA and at most 24 uA | 21.84 uA | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
+| bias_line_spread | at most 1 % | 0.6456 % | ss_cold | schematic | CI run of 2026-12-21, goava.toml | met |
+| bias_compliance | at most 1 % | 0.5581 % | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
+| bias_vref_load | at most 5000 nA | 0 nA | tt | schematic | CI run of 2026-12-21, goava.toml | met |
+| bias_power | at most 500 uW | 408.7 uW | tt | schematic | CI run of 2026-12-21, goava.toml | met |
+| bias_pd_current | at most 250 nA | 12.22 nA | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
+| bias_sat_margin | at least 50 mV | 58.6 mV | ss_cold | schematic | CI run of 2026-12-21, goava.toml | met |
+| bias_ready_ramp | at most 0.6 us | 0.3434 us | ss_cold ramp_ns=10 | schematic | CI run of 2026-12-21, goava.toml | met |
+| bias_ready_early_ramp | at most 0 | 0  | tt ramp_ns=10 | schematic | CI run of 2026-12-21, goava.toml | met |
+| bias_settle_pd | at most 1 us | 0.2171 us | ss_cold ramp_ns=10 | schematic | CI run of 2026-12-21, goava.toml | met |
+| bias_ready_pd | at most 0.6 us | 0.3355 us | ss_cold ramp_ns=10 | schematic | CI run of 2026-12-21, goava.toml | met |
+| bias_ready_early_pd | at most 0 | 0  | tt ramp_ns=10 | schematic | CI run of 2026-12-21, goava.toml | met |
+| dacdec_truth | at most 0 | 0  | tt | schematic | CI run of 2026-12-21, goava.toml | met |
+| dacdec_pulse_match | at most 40 ps | 0.006067 ps | ss_cold | schematic | CI run of 2026-12-21, goava.toml | met |
+| clkgen_phases | at most 0 | 0  | tt | schematic | CI run of 2026-12-21, goava.toml | met |
+| clkgen_window_match | at most 8 ps | 3.18 ps | ss_cold | schematic | CI run of 2026-12-21, goava.toml | met |
+| clkgen_launch_setup | at least 10 ns | 12.75 ns | tt | schematic | CI run of 2026-12-21, goava.toml | met |
+| clkgen_launch_hold | at least 10 ns | 11.85 ns | ss_cold | schematic | CI run of 2026-12-21, goava.toml | met |
+| clkgen_power | at most 1500 uW | 404.3 uW | tt | schematic | CI run of 2026-12-21, goava.toml | met |
+| clkgen_pd_current | at most 800 nA | 65.62 nA | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
+| clkgen_clock_pin | at most 300 nA | 38.55 nA | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
+| clkgen_window_supply | at most 125 ps/V | 102 ps/V | tt | schematic | CI run of 2026-12-21, goava.toml | met |
 
 The ideal loop, from `make model` (python3 -m model): SQNR at -3 dBFS, 500 kHz, 2 MHz band, 65,536
-samples, is 54.5 dB for the prototype with a plain double zero at DC, 57.5 dB for the prototype with the
-zero pair and 57.2 dB for the continuous-time two-channel loop. Earlier discrete-time estimates put the two
-prototypes at 53.9 and 57.6 dB; our figures come from a Blackman-Harris window and a coherent tone.
+samples, is 54.5 dB for the prototype with a plain double zero at DC and 57.5 dB for the prototype with the
+zero pair; the continuous-time two-channel loop with the input into both integrators gives 57.5 dB, and
+57.91 dB averaged over six tones from 0.3 to 1.7 MHz (57.26 dB with the input into int1 alone). A tone's
+image at fs/2 - f is -61.8 dBc (-12.1 dBc with the input into int1 alone).
+
+Crossed corners, run by hand outside CI, are in doc/crossed-corners.md.
 
 ## Tools
 
@@ -108,27 +220,41 @@ benches/crossed.toml BENCH --corner NAME`.
 
 ## CI time
 
-Each bench's run time at each corner in the sign-off run of 2026-12-20 (8 cores, made by
-`python3 benches/run_times.py` from its run folders). The whole run took 29 minutes. The loop is
-the longest bench and misses the 20 minute target at ss_cold.
+Each bench's run time at each corner in the CI run of 2026-12-21 (8 cores, made by `python3
+benches/run_times.py BUILD/signoff/goava/spec BUILD/signoff/core/spec` from its run folders). The whole CI
+run took 46 minutes, of which the sign-off of goava.toml took 43 (its spec check 40) and core.toml 4.
 
-| bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| bias_dc | 2 s | 7 s | 2 s |
-| clkgen_timing | 3.4 min | 4.1 min | 3.7 min |
-| cmp | 2.8 min | 3.0 min | 2.9 min |
-| critpath | 18 s (longest of 2) | 18 s (longest of 2) | 18 s (longest of 2) |
-| dac | 5 s | 4 s | 5 s |
-| dacdec | 17 s | 15 s | 13 s |
-| deadband | 1 s | - | - |
-| integ | 4 s | 4 s | 4 s |
-| loop | 28.8 min | 28.7 min | 25.8 min |
-| opamp_ac | 12 s | 17 s | 9 s |
-| psrr | 2 s (longest of 31) | 5 s (longest of 31) | 1 s (longest of 31) |
-| stability | 5 s (longest of 3) | 6 s (longest of 2) | 4 s (longest of 2) |
-| startup | 10 s (longest of 2) | 13 s (longest of 2) | 10 s (longest of 2) |
-| summer | 10 s | 9 s | 9 s |
-| wake_ramp | 7.8 min | 7.9 min | 7.2 min |
+| bench | tt | ss_cold | ff_hot | all runs |
+|---|---|---|---|---|
+| bias_dc | 4 s | 6 s | 2 s | 12 s |
+| clkgen_timing | 1.4 min | 1.5 min | 1.4 min | 4.3 min |
+| cmp | 1.9 min (longest of 11) | 2.0 min | 1.6 min | 20.6 min |
+| critpath | 2.5 min (longest of 2) | 2.5 min (longest of 2) | 2.8 min (longest of 2) | 15.2 min |
+| dac | 31 s | 58 s | 40 s | 2.1 min |
+| dac_charge | 3.9 min | 6.7 min | 3.8 min | 14.4 min |
+| dac_match | 12 s (longest of 10) | - | - | 1.7 min |
+| dacbias_loop | 4 s (longest of 2) | 13 s (longest of 2) | 4 s (longest of 2) | 31 s |
+| dacdec | 48 s | 54 s | 51 s | 2.6 min |
+| deadband | 1 s | - | - | 1 s |
+| integ | 24 s (longest of 3) | 29 s (longest of 3) | 27 s (longest of 3) | 3.4 min |
+| loop | 7 s (longest of 3) | 11 s | 10 s | 41 s |
+| opamp_ac | 33 s (longest of 3) | 38 s (longest of 3) | 26 s (longest of 3) | 4.1 min |
+| psrr | 6 s (longest of 31) | 21 s (longest of 31) | 6 s (longest of 31) | 10.1 min |
+| rcmon | 8 s | 10 s | 11 s | 29 s |
+| stability | 16 s (longest of 3) | 16 s (longest of 2) | 19 s (longest of 2) | 1.8 min |
+| startup | 34 s (longest of 2) | 37 s (longest of 2) | 38 s (longest of 2) | 2.6 min |
+| summer | 3.3 min (longest of 3) | 3.5 min (longest of 3) | 3.5 min (longest of 3) | 23.7 min |
+| wake_ramp | 12.5 min | 14.7 min | 12.0 min | 39.2 min |
+| critpath (core) | 2.1 min (longest of 2) | 2.2 min (longest of 2) | 2.1 min (longest of 2) | 12.5 min |
+
+Sum of all bench run times: 160.2 min.
+Whole run, first start to last end: 42.7 min.
+
+The loop's figures above are only its rc_trim search: each of its five runs (tt, ss_cold, ff_hot and two
+mismatch samples at tt) was stopped at its 30-minute time-out and wrote nothing after the search, so the
+table cannot see them. With them the sum of all bench run times is about 310 minutes, against the 150 that
+a two-core machine needs to end inside CI's 120 minutes, and the loop misses its 15 minutes a corner
+(signoff/pending, loop_time). wake_ramp (12 to 15 minutes a corner), summer and cmp come next.
 
 ## Layout of the repository
 

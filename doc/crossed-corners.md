@@ -82,6 +82,32 @@ dac_supply_sensitivity):
 
 These stand in signoff/pending under the project's own key crossed_dac.
 
-## Not run at the crossings
+## Quantizers and clock generator (cmp, clkgen_timing benches, nominal)
 
-cmp, clkgen_timing and the critical path (the core's benches) are below.
+Run on the tree with the quantizers' complementary outputs and the 9.8 kohm cascoded threshold network,
+without mismatch samples (the offset rows take their samples at the locked corners). Every row met at every
+crossing:
+
+| corner | cmp decision | threshold error | cmp saturation | decision errors | window match | clkgen pd current |
+|---|---|---|---|---|---|---|
+| ss_cold_hv | 140.2 ps | 1.62 mV | 154.0 mV | 0 | 0.16 ps | 8.9 nA |
+| ff_hot_lv | 163.8 ps | 0.57 mV | 92.9 mV | 0 | 0.27 ps | 45.8 nA |
+| ss_hot | 225.7 ps | 1.23 mV | 103.4 mV | 0 | 1.46 ps | 10.3 nA |
+| ff_cold | 102.6 ps | 0.64 mV | 147.6 mV | 0 | 6.62 ps | 10.1 nA |
+| ss_rc_low | 222.6 ps | 1.70 mV | 84.0 mV | 0 | 3.18 ps | 4.3 nA |
+| ff_rc_high | 123.1 ps | 0.25 mV | 109.3 mV | 0 | 0.05 ps | 65.6 nA |
+
+clkgen's launch setup and hold stay between 11.8 and 13.2 ns of the 12.5 ns half period at every crossing.
+
+## Critical path (critpath bench, extracted core)
+
+The core's layout extracted (capacitance only), the rest of the deck from kit cells; worst of -40 and
+125 C at each crossing, against 5 ns. B decided from -1 to +1 and sT stepped two codes of Z everywhere
+(critpath_decision 0).
+
+| corner | ss_cold_hv | ff_hot_lv | ss_hot | ff_cold | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|
+| delay | 4.49 ns | 3.67 ns | 4.89 ns | 3.27 ns | 3.92 ns | 4.23 ns |
+
+All six runs are at 125 C; ss_hot equals the locked ss_cold corner's 4.89 ns, since both are slow, 1.62 V,
+125 C with R and C high.

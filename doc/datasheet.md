@@ -1,20 +1,25 @@
-# Goava datasheet (first transistor cut)
+# Goava datasheet (transistor cut with the core drawn)
 
 Goava digitises a differential error voltage of up to +-0.5 V over a 2 MHz band. Two 3-level quantizers,
 B and T, share one chain of two active-RC integrators and sample 6.25 ns apart in every 25 ns period, so
 the macro gives 80 million 3-level samples a second as two codes per period of its data clock. The noise
-transfer function has a zero pair at 1.15 MHz, which puts the ideal loop's quantization noise at 57.2 dB
-below a -3 dBFS signal in the band.
+transfer function has a zero pair at 1.15 MHz, which puts the ideal loop's quantization noise at 57.5 dB
+below a -3 dBFS, 500 kHz signal in the band.
 
-Figures below are from the sign-off run of 2026-12-20 on schematic netlists with estimated wire loads,
-unless a row says otherwise. The layout is not drawn yet.
+Figures below are from the CI run of 2026-12-21 (`bash .ci/run`: the sign-off of signoff/goava.toml and
+signoff/core.toml), worst over tt, ss_cold and ff_hot and both temperature ends where the row asks, unless
+a row says otherwise. The core (both quantizers, DAC Z and the summer) is drawn; its figures are from the
+extracted layout. The whole-loop figures (mean code, wake-up, power, power-down current) are not measured
+in this cut: the loop bench takes about an hour a corner and CI stops it at 30 minutes.
+
+![Core layout](core_layout.png)
 
 ## Pins
 
 | pin | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, may be shared with logic |
-| inp, inn | input | differential input, common mode 0.35 V +-0.05 V; full scale is +-0.5 V differential peak, code +-1. The input resistance is 39.5 kohm per side, and the gain is 1 with 0.5 kohm of source resistance per side (40 kohm in all) |
+| inp, inn | input | differential input, common mode 0.35 V +-0.05 V; full scale is +-0.5 V differential peak, code +-1. The input feeds int1 through 39.4 kohm and int2 through 315 kohm per side (35.1 kohm per side in parallel), and both channels' gain is 1 with 0.5 kohm of source resistance per side |
 | vref | input | 1.0 V reference, drives gates only (0 uA measured) |
 | clk | input | 160 MHz clock |
 | pd | input | power-down, active high: bias off, clk gated at the first gate, clocked logic behind a header, sequencer in reset |
@@ -29,18 +34,22 @@ unless a row says otherwise. The layout is not drawn yet.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| mean code error against the model | 0.25 FS DC, 256 samples after 64 | | 0.39 | | % FS | schematic, tt |
-| wake-up, pd low to valid | | | 1.26 | 1.38 | us | schematic with the sequencer's RTL |
-| wake-up, supply ramp (1 us) to valid | pd low | | | 1.24 | us | schematic with the sequencer's RTL |
-| active power | converting | | 4.98 | | mW | schematic, tt |
-| power-down current | clk running, ff, 1.98 V, 125 C | | | 3.42 | uA | schematic; the sequencer's own leakage is not included yet |
-| op-amp differential PSRR at 1 MHz | int1's network, 30 mismatch samples | 55.5 | | | dB | schematic |
-| critical path | B's clock edge to sT within 0.5 LSB | | | 2.01 | ns | schematic (the row asks for the extracted core) |
-| ideal SQNR | -3 dBFS, 500 kHz, 2 MHz band | | 57.2 | | dB | model, ideal loop |
+| critical path | B's clock edge to T's preamplifier inputs within 0.5 LSB | | | 4.89 | ns | extracted core, ss_cold, 125 C |
+| op-amp differential PSRR at 1 MHz | int1's network, 30 mismatch samples a corner | 64.5 | | | dB | schematic |
+| bias start-up | 10 ns supply ramp to every line within 5% | | | 0.22 | us | schematic |
+| wake-up, supply ramp's end to valid | pd low | | | 1.23 | us | schematic, sequencer RTL |
+| power at typical | int1, int2 | | 2.29 each | | mW | schematic, tt |
+| power at typical | summer, one quantizer, bias, clkgen | | 0.99, 0.40, 0.41, 0.40 | | mW | schematic, tt |
+| power-down current, blocks | op-amp, bias, clkgen at ff, 125 C | | | 0.007, 0.012, 0.066 | uA | schematic |
+| comparator offset | sigma, 10 mismatch samples, untrimmed | | 4.8, 6.2 | 7.5 | mV | schematic, tt |
+| DAC unit current | against its ratio | | | 0.32 | % | schematic |
+| DAC wake-up | pd low to the gate line within 1% | | | 0.96 | us | schematic |
+| DAC supply sensitivity | unit current per volt at 1 MHz | | 6 to 10 | | %/V | schematic; the 1 %/V target is not met |
+| rc_trim found from rcmon | R*C at the chosen code against the aim of 0.984 | | | 0.61 | % | schematic |
+| ideal SQNR | -3 dBFS, average of six tones from 0.3 to 1.7 MHz, 2 MHz band | | 57.9 | | dB | model, ideal loop |
+| image of a tone at fs/2 - f | 500 kHz tone | | -61.8 | | dBc | model, ideal loop |
 
 The SNDR with the circuit's errors is not given yet: the model does not take the block parameters yet.
-The integrator bench shows that the integrators' finite loop gain costs 4% (int1) and 8% (int2) of
-integrator gain in the band at tt, which the model must take.
 
 ## Timing
 
@@ -54,9 +63,11 @@ integrator gain in the band at tt, which the model must take.
 ## Use
 
 Drive inp and inn from a source of about 0.5 kohm per side at 0.35 V common mode. vref must be 1.0 V; it
-sets full scale through the DAC currents (I = vref/R). After pd falls, bias-ready comes within 0.34 us at
-ss_cold, the integrators are held in reset for 24 more dclk periods, and valid rises 16 periods after
-their release: 1.2 to 1.4 us in all. The same sequence runs after a supply ramp with pd low.
+sets full scale through the DAC currents (I = vref/R). After pd falls, bias-ready waits for the bias lines
+and for the DAC gate line's settled flag, the integrators are held in reset for 24 more dclk periods, and
+valid rises 16 periods after their release. The same sequence runs after a supply ramp with pd low: valid
+within 1.23 us of the ramp's end (wake_ramp bench). The time from pd's fall is not measured in this cut
+(the loop bench).
 
 ## Trim
 
@@ -68,11 +79,12 @@ The aim of 0.984 centres the loop's coefficients over -40 to 125 C, since the re
 
 ## Known limits of this cut
 
-These stand in signoff/pending with their figures. At ss_cold the integrators' DAC units run 8.9% low,
-so the mean code there is 2.7% FS off the model, and five samples in 320 read an illegal thermometer code.
-The DAC charge moves 5 to 25 %/V with the supply against a 1 %/V budget. The ideal loop reads 0 for inputs
-below about 0.0041 FS (2 mV): quantizer dither is needed. There is no way yet to find rc_trim inside the
-macro; a replica RC read in a test mode is planned with the trim array.
+These stand in signoff/pending with their figures. The whole loop is not measured at any corner: it
+takes about an hour a corner. The DAC units' current moves 6 to 10 %/V with the supply at 1 MHz and their
+charge per window up to 18 %/V at ss_cold, against 1 %/V; their +1 and -1 levels differ by up to 0.85%.
+int2 leaks 14% at 100 kHz at ff, 125 C. The ideal loop reads 0 for inputs below about 0.0041 FS (2 mV):
+quantizer dither is needed. At the crossed corner ss, 1.62 V, -40 C with R and C low the DAC units run
+out of gate drive (doc/crossed-corners.md).
 
 ![Ideal loop output spectrum](spectrum.png)
 
