@@ -240,3 +240,15 @@ integrators' DAC charge at 76 to 80% of the model's at the release, 93% (int1) a
 64 samples after valid and 99.4% and 92.7% over the last 128, while int1's path into int2 stays at 95 to
 97%: the DAC units are still waking when valid rises (D11, T15), and int2's stay about 7% low.
 
+**First whole run on the present design (tt, by hand).** `signoff sim signoff/goava.toml loop --corner tt`
+with the bench's time-out raised to 150 minutes, on the tree of the CI run of 2026-12-21 (extracted core,
+nfet clamps), alongside that CI run: 6,567 s wall, 83,339 time points at 78.7 ms each (13,570 in wake-up,
+380 a block while converting, 57.8 per guide window). It printed wake_us 1.964 (the 2 us row), pd_ua
+0.0008 at tt, power_mw 7.22, mean_err_pct 0.000 (mean code 0.25000 against the model's 0.25000), no
+illegal or unstable code, no DAC select error in 480 windows, vref_ua 0.0001, rc_trim code 15 from the
+rcmon search; and, against the rows, decision_errors 1 of 678, guide_misses 354 (longest step 83.6 ps after
+a comparator edge: the sine guide does not hold the step in the whole loop as it did alone), replay_rms_lsb
+0.49 and replay_max_lsb 1.26 (0.1 and 0.25 rows). The one-block fits put int2's DAC weights 10 to 11% low
+(int1's 1.4 to 2.2%), with int2's DAC share at 93% just after valid and 96% at the end: int2's DAC path,
+not the replay, is what the residual shows. These figures are from a hand run, not from CI.
+
