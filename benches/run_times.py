@@ -4,6 +4,8 @@
 
 A run's time is taken from its folder: from the netlist that signoff writes first to the last file written.
 Where a corner has several runs (temperature ends, mismatch samples), the longest is given with their count.
+A command bench's run whose command.log is empty printed nothing: it was stopped (a time-out) or crashed,
+and its folder cannot tell how long it ran, so it is shown as stopped and counted apart below the table.
 Below the table come the sum of all runs' times (the CPU time a one-core machine would need) and the
 whole run's span, from the first run's start to the last run's end.
 """
@@ -15,8 +17,16 @@ from pathlib import Path
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
+def stopped(run):
+    """True for a command bench's run that printed nothing."""
+    log = run / "command.log"
+    return log.exists() and log.stat().st_size == 0
+
+
 def span(run):
-    """Start and end of one run folder, in seconds since the epoch."""
+    """Start and end of one run folder, in seconds since the epoch; None for a stopped run."""
+    if stopped(run):
+        return None
     files = [path.stat().st_mtime for path in run.rglob("*") if path.is_file()]
     if not files:
         raise ValueError(f"{run} holds no file")
@@ -50,22 +60,27 @@ def shown(seconds):
 
 def table(found):
     lines = ["| bench | " + " | ".join(CORNERS) + " | all runs |", "|---|" + "---|" * (len(CORNERS) + 1)]
+    halted = 0
     for bench, runs in found.items():
         cells = []
         for corner in CORNERS:
-            times = [end - start for start, end in runs.get(corner, [])]
-            if not times:
+            times = [pair[1] - pair[0] for pair in runs.get(corner, []) if pair is not None]
+            count = sum(pair is None for pair in runs.get(corner, []))
+            halted += count
+            if count:
+                cells.append(f"stopped ({count} of {len(runs[corner])})")
+            elif not times:
                 cells.append("-")
             elif len(times) == 1:
                 cells.append(shown(times[0]))
             else:
                 cells.append(f"{shown(max(times))} (longest of {len(times)})")
-        total = sum(end - start for spans in runs.values() for start, end in spans)
+        total = sum(pair[1] - pair[0] for spans in runs.values() for pair in spans if pair is not None)
         lines.append(f"| {bench} | " + " | ".join(cells) + f" | {shown(total)} |")
-    spans = [pair for runs in found.values() for pairs in runs.values() for pair in pairs]
+    spans = [pair for runs in found.values() for pairs in runs.values() for pair in pairs if pair is not None]
     total = sum(end - start for start, end in spans)
     whole = max(end for _, end in spans) - min(start for start, _ in spans)
-    lines += ["", f"Sum of all bench run times: {total / 60:.1f} min.",
+    lines += ["", f"Sum of all bench run times: {total / 60:.1f} min, leaving out {halted} stopped runs.",
               f"Whole run, first start to last end: {whole / 60:.1f} min."]
     return lines
 

@@ -71,10 +71,11 @@ def line(config, spec, found, open_items, run, no_corner):
             reason = "stretch row, not binding, no value yet"
         return f"| {name} | {limit} | none | | | {run}, {config}.toml | open: {reason} |"
     numbers = [float(row["value"]) for row in found]
-    worst = min(numbers) if "min" in spec else max(numbers)
     if "min" in spec and "max" in spec:
         # the figure nearest to breaking either bound
         worst = min(numbers, key=lambda value: min(value - spec["min"], spec["max"] - value))
+    else:
+        worst = min(numbers) if "min" in spec else max(numbers)
     where = found[numbers.index(worst)]["where"]
     source = {"layout": "extracted"}.get(found[0]["netlist"], found[0]["netlist"])
     if spec["figure"].split(".")[0] in no_corner:

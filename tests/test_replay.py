@@ -285,9 +285,8 @@ def trajectory(loop, codes, dc, times):
     return np.interp(times, states[:, 0], states[:, 1]), np.interp(times, states[:, 0], states[:, 2])
 
 
-def test_block_weights_find_a_low_dac(tmp_path):
-    from goava.replay import block_weights
-    weak = dataclasses.replace(LOOP, b_b=LOOP.b_b * np.array([1.0, 0.9]))
+def weak_record(tmp_path, weak):
+    """A decision record of the loop `weak` from its release, with its integrator states saved."""
     codes, _ = run_from(weak, 60, dc=DC)
     data, b_edges, _ = record(codes[0::2].astype(int), codes[1::2].astype(int), release_block=0, release_phase=0.0)
     times = (data[:, 0] - b_edges[0]) / TS
@@ -295,7 +294,13 @@ def test_block_weights_find_a_low_dac(tmp_path):
     data[:, INTERNAL.index("x1")] = x1 * X1_V
     data[:, INTERNAL.index("x2")] = x2 * X2_V
     path = saved(tmp_path, data)
-    found = read_decisions(path, VDD)
+    return codes, times, path, read_decisions(path, VDD)
+
+
+def test_block_weights_find_a_low_dac(tmp_path):
+    from goava.replay import block_weights
+    weak = dataclasses.replace(LOOP, b_b=LOOP.b_b * np.array([1.0, 0.9]))
+    codes, times, path, found = weak_record(tmp_path, weak)
     shares, constants, left = block_weights(found, path, LOOP, DC, 1.0)
     assert shares["b_int2"] == pytest.approx(-0.10, abs=0.005)
     for name in ("b_int1", "t_int1", "t_int2"):
@@ -362,14 +367,7 @@ def test_one_block_from_an_offset_matches_the_loop():
 def test_dac_shares_find_weak_units_in_their_span(tmp_path):
     from goava.replay import dac_shares
     weak = dataclasses.replace(LOOP, b_b=LOOP.b_b * np.array([0.95, 0.8]), b_t=LOOP.b_t * np.array([0.95, 0.8]))
-    codes, _ = run_from(weak, 60, dc=DC)
-    data, b_edges, _ = record(codes[0::2].astype(int), codes[1::2].astype(int), release_block=0, release_phase=0.0)
-    times = (data[:, 0] - b_edges[0]) / TS
-    x1, x2 = trajectory(weak, codes, DC, times)
-    data[:, INTERNAL.index("x1")] = x1 * X1_V
-    data[:, INTERNAL.index("x2")] = x2 * X2_V
-    path = saved(tmp_path, data)
-    found = read_decisions(path, VDD)
+    codes, times, path, found = weak_record(tmp_path, weak)
     int1, int2 = dac_shares(found, path, LOOP, DC, 1.0, 0.0, 1.0)
     assert int1 == pytest.approx(0.95, abs=0.005) and int2 == pytest.approx(0.8, abs=0.005)
     # against the weak loop itself both shares are 1

@@ -36,7 +36,7 @@ def test_times_per_corner_and_the_sums(tmp_path):
     text = "\n".join(lines)
     assert "| loop | 15.0 min | 14.0 min | 30 s | 29.5 min |" in text
     assert "| critpath | 45 s (longest of 2) | 50 s (longest of 2) | - | 2.2 min |" in text
-    assert "Sum of all bench run times: 31.7 min." in text
+    assert "Sum of all bench run times: 31.7 min, leaving out 0 stopped runs." in text
     # from the first start (base) to the last end (tt's loop at base + 900)
     assert "Whole run, first start to last end: 15.0 min." in text
 
@@ -69,7 +69,7 @@ def test_two_configurations_in_one_table(tmp_path):
     assert set(found) == {"loop", "critpath", "critpath (core)"}
     text = "\n".join(table(found))
     assert "| critpath (core) | 40 s | - | - | 40 s |" in text
-    assert "Sum of all bench run times: 11.0 min." in text
+    assert "Sum of all bench run times: 11.0 min, leaving out 0 stopped runs." in text
     assert "Whole run, first start to last end: 10.7 min." in text
 
 
@@ -78,3 +78,16 @@ def test_one_missing_configuration_fails(tmp_path):
     run(tmp_path / "goava" / "spec", "loop/tt", 1.7e9, 600)
     with pytest.raises(ValueError):
         gathered([tmp_path / "goava" / "spec", tmp_path / "core" / "spec"])
+
+
+def test_a_run_that_printed_nothing_is_shown_stopped(tmp_path):
+    base = 1.7e9
+    run(tmp_path, "loop/tt", base, 900)
+    stopped = tmp_path / "loop" / "ss_cold"
+    stopped.mkdir()
+    (stopped / "cells.spice").write_text("*")
+    (stopped / "command.log").write_text("")
+    run(tmp_path, "loop/ss_cold_sample_1", base, 60)
+    text = "\n".join(table(run_times(tmp_path)))
+    assert "| loop | 15.0 min | stopped (1 of 2) | - | 16.0 min |" in text
+    assert "leaving out 1 stopped runs." in text

@@ -237,7 +237,7 @@ run took 46 minutes, of which the sign-off of goava.toml took 43 (its spec check
 | dacdec | 48 s | 54 s | 51 s | 2.6 min |
 | deadband | 1 s | - | - | 1 s |
 | integ | 24 s (longest of 3) | 29 s (longest of 3) | 27 s (longest of 3) | 3.4 min |
-| loop | 7 s (longest of 3) | 11 s | 10 s | 41 s |
+| loop | stopped (3 of 3) | stopped (1 of 1) | stopped (1 of 1) | 0 s |
 | opamp_ac | 33 s (longest of 3) | 38 s (longest of 3) | 26 s (longest of 3) | 4.1 min |
 | psrr | 6 s (longest of 31) | 21 s (longest of 31) | 6 s (longest of 31) | 10.1 min |
 | rcmon | 8 s | 10 s | 11 s | 29 s |
@@ -247,14 +247,13 @@ run took 46 minutes, of which the sign-off of goava.toml took 43 (its spec check
 | wake_ramp | 12.5 min | 14.7 min | 12.0 min | 39.2 min |
 | critpath (core) | 2.1 min (longest of 2) | 2.2 min (longest of 2) | 2.1 min (longest of 2) | 12.5 min |
 
-Sum of all bench run times: 160.2 min.
+Sum of all bench run times: 159.5 min, leaving out 5 stopped runs.
 Whole run, first start to last end: 42.7 min.
 
-The loop's figures above are only its rc_trim search: each of its five runs (tt, ss_cold, ff_hot and two
-mismatch samples at tt) was stopped at its 30-minute time-out and wrote nothing after the search, so the
-table cannot see them. With them the sum of all bench run times is about 310 minutes, against the 150 that
-a two-core machine needs to end inside CI's 120 minutes, and the loop misses its 15 minutes a corner
-(signoff/pending, loop_time). wake_ramp (12 to 15 minutes a corner), summer and cmp come next.
+Each of the loop's five runs (tt, ss_cold, ff_hot and two mismatch samples at tt) was stopped at its
+30-minute time-out and printed nothing, so the table shows them as stopped. With them the sum of all bench
+run times is about 310 minutes, against the 150 that a two-core machine needs to end inside CI's 120
+minutes, and the loop misses its 15 minutes a corner (signoff/pending, loop_time). wake_ramp (12 to 15 minutes a corner), summer and cmp come next.
 
 ## Layout of the repository
 
