@@ -44,7 +44,7 @@ xua ta nt vss vss sky130_fd_pr__nfet_01v8 w=240 l=2 ad=69.6 as=69.6 pd=480.6 ps=
 xpa ha ha vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xqa ga ha vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsa ga pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* compensation at g: 65 deg at every corner (stability bench)
+* compensation at g
 xka ga vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * node zp: x1n and x2n in, stn out; as zn

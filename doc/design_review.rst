@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan was reviewed twice (the first and second rounds below), and the first transistor cut once at its
-landing (the third round). Concrete cases were worked through by reading the plan, the netlists and the
-benches against the requirements, and in the third round partly by simulation; only faults that could be
-shown with a failing case were reported. The tables keep each case, its severity, what was done about it and
-the test or run that covers it. Where a run is named, the README's results table gives its figure, and
-where a case is not handled yet its row in signoff/pending says so.
+landing (the third round); cases found later by the project's own runs follow at the end. Concrete cases were
+worked through by reading the plan, the netlists and the benches against the requirements, and in the third
+round partly by simulation; only faults that could be shown with a failing case were reported. The tables keep
+each case, its severity, what was done about it and the test or run that covers it. Where a run is named, the
+README's results table gives its figure, and where a case is not handled yet its row in signoff/pending says
+so.
 
 First round
 -----------
@@ -242,3 +243,22 @@ Third round: the first transistor cut
      - The replay over the first 64 samples after valid replaces it.
      - loop_replay_first, not shown yet (time-out); the DAC charge is short over the first 64 samples after
        valid (design notes), so D11 stands as not shown.
+
+Found in later runs
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - Documents overstated: stability_summer's loop break omits the 0.9 kohm resistor; rcmon_trim is the
+       replica's R*C, not the integrators'.
+     - Low
+     - Documents say so; no circuit change.
+     - README results notes; datasheet, Trim.

@@ -19,6 +19,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("core", "goava")
 
+# What a row's figure is, where its bench measures less than the row's name says; printed under
+# the table, and the row's status points to it.
+NOTES = {
+    "stability_summer": "the stability deck (benches/stability/summer.sp) breaks the loop at the "
+    "0.9 kohm resistor xga (xgc) and drives the amplifier's gate from an ideal source through 1 F, so "
+    "the source follower's output drives neither the resistor nor the amplifier's input; that pole is "
+    "missing from the loop gain, and the figure overstates the summer's phase margin.",
+    "rcmon_trim": "the figure is the replica's R*C at the chosen code (one resistor unit, one 31.6 um MIM "
+    "plate and the array's nominal law C(code)), not the integrators' own: int1 and int2 have their "
+    "own plates (int1 a 14.07 um fixed plate and 2.474 um unit plates, int2 11.10 and 1.93 um), which "
+    "are not a scaled copy of the replica. Measured in a run by hand outside CI (2026-12-21) on int1's own R*C at the code "
+    "that the search picks at 27 C: 0.75 % from the aim at tt, 1.05 % at ss_cold, and 3.37 % at ff, "
+    "1.98 V with R and C low (code 29), which misses this row's 1.5 %; int2's R*C is further off. No "
+    "row of the specification sets a limit on the trim.",
+}
+
 
 def pending():
     found = {}
@@ -85,6 +101,8 @@ def line(config, spec, found, open_items, run, no_corner):
         status = "stretch reached" if met else "stretch, not reached (not binding)"
     else:
         status = "met" if met else ("unmet, listed" if key in open_items else "unmet")
+    if name in NOTES:
+        status += " (note below)"
     return f"| {name} | {limit} | {worst:.4g} {unit} | {where} | {source} | {run}, {config}.toml | {status} |"
 
 
@@ -102,10 +120,13 @@ def main():
             tables[locked].append(line(config, spec, figures.get(spec["name"], []), open_items, run,
                                        no_corner))
     head = ["| row | limit | figure | where | from | run | status |", "|---|---|---|---|---|---|---|"]
-    print("Rows of the specification:\n")
-    print("\n".join(head + tables[True]))
-    print("\nThe project's own block rows:\n")
-    print("\n".join(head + tables[False]))
+    for locked, title in ((True, "Rows of the specification:"), (False, "The project's own block rows:")):
+        print(("" if locked else "\n") + title + "\n")
+        print("\n".join(head + tables[locked]))
+        noted = [name for name in NOTES if any(row.startswith(f"| {name} |") for row in tables[locked])]
+        if noted:
+            print("\nNotes on these rows:\n")
+            print("\n".join(f"- {name}: {NOTES[name]}" for name in noted))
 
 
 if __name__ == "__main__":

@@ -41,7 +41,8 @@ xqt vdd 0 vddl ib_qt stp stn 0 0 qt1 qt0 qt1n qt0n quant
 
 * Each loop is opened between its source follower and the amplifier's input (the 0.9 kohm series
 * resistor altered open): 1 GH keeps the DC path, 1 F injects. Loop a holds zn (sT with DAC Z),
-* loop c holds sB's node; the worse one is written for pm_summer.
+* loop c holds sB's node; the worse one is written for pm_summer. With the resistor open, fa drives
+* neither the resistor nor the amplifier's input, so that pole is left out and pm_summer reads high.
 la x1.fa x1.ea 1g
 ca x1.ea ia 1
 via ia 0 dc 0 ac 1

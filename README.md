@@ -70,7 +70,7 @@ Rows of the specification:
 | stability_int1_cm | at least 45 deg | 65.59 deg | ss_cold temp=-40 | schematic | CI run of 2026-12-21, goava.toml | met |
 | stability_int2_dm | at least 45 deg | 78.62 deg | ff_hot temp=-40 | schematic | CI run of 2026-12-21, goava.toml | met |
 | stability_int2_cm | at least 45 deg | 66.13 deg | ss_cold temp=-40 | schematic | CI run of 2026-12-21, goava.toml | met |
-| stability_summer | at least 45 deg | 60.89 deg | tt temp=-40 | schematic | CI run of 2026-12-21, goava.toml | met |
+| stability_summer | at least 45 deg | 60.89 deg | tt temp=-40 | schematic | CI run of 2026-12-21, goava.toml | met (note below) |
 | stability_bias | at least 45 deg | 60.8 deg | ff_hot temp=-40 | schematic | CI run of 2026-12-21, goava.toml | met |
 | startup_bias | at most 1 us | 0.2237 us | ss_cold ramp_ns=10 | schematic | CI run of 2026-12-21, goava.toml | met |
 | seq_bench | at most 0 | none | | | CI run of 2026-12-21, goava.toml | open: not built yet: the sequencer's self-checking bench comes in the last step |
@@ -80,6 +80,10 @@ Rows of the specification:
 | flow_setup_fast | at least 0 ns | none | | | CI run of 2026-12-21, goava.toml | open: not built yet: the sequencer's flow script comes in the last step |
 | flow_hold_fast | at least 0 ns | none | | | CI run of 2026-12-21, goava.toml | open: not built yet: the sequencer's flow script comes in the last step |
 | flow_violations | at most 0 | none | | | CI run of 2026-12-21, goava.toml | open: not built yet: the sequencer's flow script comes in the last step |
+
+Notes on these rows:
+
+- stability_summer: the stability deck (benches/stability/summer.sp) breaks the loop at the 0.9 kohm resistor xga (xgc) and drives the amplifier's gate from an ideal source through 1 F, so the source follower's output drives neither the resistor nor the amplifier's input; that pole is missing from the loop gain, and the figure overstates the summer's phase margin.
 
 The project's own block rows:
 
@@ -158,7 +162,7 @@ The project's own block rows:
 | dac_swap_zero_error | at most 0.011 % | 0.4191 % | ss_cold | schematic | CI run of 2026-12-21, goava.toml | unmet, listed |
 | dac_channel_mismatch | at most 0.07 % | 0.08806 % | tt, sigma of 10 samples | schematic | CI run of 2026-12-21, goava.toml | unmet, listed |
 | rcmon_rc_error | at most 0.5 % | 0.2239 % | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
-| rcmon_trim | at most 1.5 % | 0.6096 % | tt | schematic | CI run of 2026-12-21, goava.toml | met |
+| rcmon_trim | at most 1.5 % | 0.6096 % | tt | schematic | CI run of 2026-12-21, goava.toml | met (note below) |
 | rcmon_off_current | at most 10 nA | 7.167 nA | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
 | bias_line_current | at least 16 uA and at most 24 uA | 21.84 uA | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
 | bias_line_spread | at most 1 % | 0.6456 % | ss_cold | schematic | CI run of 2026-12-21, goava.toml | met |
@@ -182,6 +186,10 @@ The project's own block rows:
 | clkgen_pd_current | at most 800 nA | 65.62 nA | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
 | clkgen_clock_pin | at most 300 nA | 38.55 nA | ff_hot | schematic | CI run of 2026-12-21, goava.toml | met |
 | clkgen_window_supply | at most 125 ps/V | 102 ps/V | tt | schematic | CI run of 2026-12-21, goava.toml | met |
+
+Notes on these rows:
+
+- rcmon_trim: the figure is the replica's R*C at the chosen code (one resistor unit, one 31.6 um MIM plate and the array's nominal law C(code)), not the integrators' own: int1 and int2 have their own plates (int1 a 14.07 um fixed plate and 2.474 um unit plates, int2 11.10 and 1.93 um), which are not a scaled copy of the replica. Measured in a run by hand outside CI (2026-12-21) on int1's own R*C at the code that the search picks at 27 C: 0.75 % from the aim at tt, 1.05 % at ss_cold, and 3.37 % at ff, 1.98 V with R and C low (code 29), which misses this row's 1.5 %; int2's R*C is further off. No row of the specification sets a limit on the trim.
 
 The ideal loop, from `make model` (python3 -m model): SQNR at -3 dBFS, 500 kHz, 2 MHz band, 65,536
 samples, is 54.5 dB for the prototype with a plain double zero at DC and 57.5 dB for the prototype with the

@@ -32,7 +32,9 @@ Met everywhere after one repair, except as listed:
 - int2_power reads 3.03 mW at ff_cold against the 2.5 mW row, which holds at tt only (the budget's typical
   figure); listed here, not a miss of a row.
 - The smallest phase margins (45 deg rows) all fall at ss_rc_low, -40 C: int1 common mode 53.8 deg, int2
-  common mode 55.5 deg, summer 55.8 deg, bias 59.2 deg, int1 differential 74.9 deg.
+  common mode 55.5 deg, summer 55.8 deg, bias 59.2 deg, int1 differential 74.9 deg. The summer's figure
+  overstates its margin: the stability deck's loop break leaves the 0.9 kohm resistor and the amplifier's
+  input out of the loop (README, notes on the results table).
 
 ## Summer (summer bench)
 
@@ -53,7 +55,9 @@ Run with the gate line's current-driven loop (before the stacks' clamps became n
 per crossing: bias line current and saturation margin; the rcmon search's trim error; the dac bench's unit
 current error, supply sensitivity, wake-up and saturation margin; dacbias's loop margin at -40 and 125 C;
 the sigma of int1's T DAC against its B DAC over 10 mismatch samples. dacdec decoded every code right at
-every crossing.
+every crossing. The rcmon trim column is the replica's R*C at the chosen code (one resistor unit, one
+31.6 um plate and the array's nominal law), not the integrators' own R*C (at ff, 1.98 V with R and C low,
+int1's was 3.37 % from the aim: datasheet, Trim).
 
 | corner | bias (uA / mV) | rcmon trim | dac (unit / %/V / wake / sat) | dacbias loop | dac_match sigma |
 |---|---|---|---|---|---|
@@ -77,8 +81,8 @@ dac_supply_sensitivity):
 - dac_wake is over its 1 us bound at ss_cold_hv, ss_hot, ss_rc_low and ff_rc_high (at most 1.751 us).
 - dac_unit_current is 1.267% at ff_rc_high against 1%.
 - dac_match sigma is 0.0731% at ss_cold_hv against 0.07%.
-- rcmon's search lands 1.88% off its aim at ff_hot_lv against 1.5%: at 1.62 V the count at code 29 falls
-  from 284 to 282 and the search picks code 30; the readout drifts about 2 %/V with the supply.
+- rcmon's search lands the replica's R*C 1.88% off its aim at ff_hot_lv against 1.5%: at 1.62 V the count
+  at code 29 falls from 284 to 282 and the search picks code 30; the readout drifts about 2 %/V with the supply.
 
 These stand in signoff/pending under the project's own key crossed_dac.
 

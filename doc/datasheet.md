@@ -45,7 +45,7 @@ in this cut: the loop bench takes about an hour a corner and CI stops it at 30 m
 | DAC unit current | against its ratio | | | 0.32 | % | schematic |
 | DAC wake-up | pd low to the gate line within 1% | | | 0.96 | us | schematic |
 | DAC supply sensitivity | unit current per volt at 1 MHz | | 6 to 10 | | %/V | schematic; the 1 %/V target is not met |
-| rc_trim found from rcmon | R*C at the chosen code against the aim of 0.984 | | | 0.61 | % | schematic |
+| rc_trim found from rcmon | the replica's R*C (one resistor unit, one 31.6 um plate and the array's nominal law) at the chosen code against the aim of 0.984; not the integrators' own R*C (see Trim) | | | 0.61 | % | schematic |
 | ideal SQNR | -3 dBFS, average of six tones from 0.3 to 1.7 MHz, 2 MHz band | | 57.9 | | dB | model, ideal loop |
 | image of a tone at fs/2 - f | 500 kHz tone | | -61.8 | | dBc | model, ideal loop |
 
@@ -77,6 +77,13 @@ of 290 is nominal R*C. Estimate the code whose R*C is 0.984 of nominal, then ste
 neighbouring codes bracket that aim and keep the nearer. goava/trim.py is this search; it reads rcmon only.
 The aim of 0.984 centres the loop's coefficients over -40 to 125 C, since the resistor drifts up when hot.
 
+The search reads a replica: one resistor unit and one 31.6 um plate with the array's nominal law. The
+integrators' capacitors are their own plates (int1 a 14.07 um fixed plate and 2.474 um unit plates, int2
+11.10 and 1.93 um), not a scaled copy of it, so their R*C at the chosen code is not the replica's. In a run
+by hand outside CI (2026-12-21) int1's own R*C at the chosen code was 0.75 % from the aim at tt and 1.05 %
+at ss_cold, but 3.37 % at ff, 1.98 V with R and C low (code 29), which misses the 1.5 % of the
+rcmon_trim row; int2's is further off. No row of the specification limits the trim.
+
 ## Known limits of this cut
 
 These stand in signoff/pending with their figures. The whole loop is not measured at any corner: it
@@ -84,7 +91,8 @@ takes about an hour a corner. The DAC units' current moves 6 to 10 %/V with the 
 charge per window up to 18 %/V at ss_cold, against 1 %/V; their +1 and -1 levels differ by up to 0.85%.
 int2 leaks 14% at 100 kHz at ff, 125 C. The ideal loop reads 0 for inputs below about 0.0041 FS (2 mV):
 quantizer dither is needed. At the crossed corner ss, 1.62 V, -40 C with R and C low the DAC units run
-out of gate drive (doc/crossed-corners.md).
+out of gate drive (doc/crossed-corners.md). At ff with R and C low, the integrators' own R*C at the code
+that rcmon's search picks is more than 1.5 % from the aim (Trim).
 
 ![Ideal loop output spectrum](spectrum.png)
 

@@ -79,7 +79,7 @@ charge pulled the line down 28 mV every period, so the thresholds sat at +-82 mV
 their own line now, and the thresholds sit at +-75.0 mV at tt.
 
 **Slow Z step.** With 15 kohm loads and a 180 MHz regulation loop, sT settled with a 1 ns tail. 10 kohm
-loads, twice the amplifier current and a smaller compensation capacitor give 450 MHz at 61 deg, and the
+loads, twice the amplifier current and a smaller compensation capacitor give 450 MHz, and the
 critical path is 1.3 to 2.0 ns at every corner.
 
 **Amplifier tails in triode at ff_hot.** The level shift's V_SG falls when hot. The tails now have their
