@@ -121,6 +121,9 @@ let st_step_v = abs(st_final - st_before)
 let critpath_flag = (code_before ne -1) or (code_after ne 1) or (st_step_v lt 0.576) or (sb_at_edge lt 0.075)
 echo "b_code_after = $&code_after"
 echo "st_step_v = $&st_step_v"
+* DAC Z's step per code of B (two codes: -1 to +1), held to the summer's Z row in core.toml
+let z_per_code = st_step_v/2
+echo "z_per_code_v = $&z_per_code"
 echo "sb_at_edge_v = $&sb_at_edge"
 echo "critpath_flag = $&critpath_flag"
 .endc
