@@ -16,11 +16,11 @@ fqb ib_qb 0 vrr 1
 fqt ib_qt 0 vrr 1
 fdc ib_dac 0 vrr 1
 
-* DAC Z's gate line vgz, standing in for the bias block's dacbias output: the 20 uA line into a
-* diode copy of Z's unit stack (its l, the 20 uA diode's widths), then 50 kohm and 1 pF to vdd,
-* the same parts as dacbias, so that vgz sits where dacbias puts it at each corner
-xdt dm ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=21.5 l=0.5 ad=6.24 as=6.24 pd=43.6 ps=43.6
-xdm ib_dac ib_dac dm vdd sky130_fd_pr__pfet_01v8 w=57.3 l=0.5 ad=16.6 as=16.6 pd=115.2 ps=115.2
+* DAC Z's gate line vgz, standing in for the bias block's dacbias output: the 20 uA line into
+* dacbias's line diode (eight 2.7 um and sixteen 3.6 um fingers of Z's stack), then 50 kohm and
+* 1 pF to vdd, the same parts as dacbias, so that vgz sits where dacbias puts it at each corner
+xdt dm ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=8 mult=8 ad=0.78 as=0.78 pd=5.98 ps=5.98
+xdm ib_dac ib_dac dm vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.5 m=16 mult=16 ad=1.04 as=1.04 pd=7.78 ps=7.78
 xdr ib_dac vgz 0 sky130_fd_pr__res_high_po_0p35 l=50
 xdc vgz vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

@@ -40,8 +40,8 @@ xub2a vdd 0 vddl vgi vddl 0 mb2 vg dac_cell w=29.94
 xub2b vdd 0 vddl vgi vddl 0 vg vg dac_cell w=29.94
 xut2a vdd 0 vddl vgi vddl 0 mt2 vg dac_cell w=22.47
 xut2b vdd 0 vddl vgi vddl 0 vg vg dac_cell w=22.47
-xza vdd 0 vddl vgz vddl 0 mz vg dac_cell w=16.36 l=0.5
-xzb vdd 0 vddl vgz vddl 0 vg vg dac_cell w=16.36 l=0.5
+xza vdd 0 vddl vgz vddl 0 mz vg dac_cell w=16.2 l=0.5 ft=6 fm=12
+xzb vdd 0 vddl vgz vddl 0 vg vg dac_cell w=16.2 l=0.5 ft=6 fm=12
 
 .options method=gear
 .save i(vmip) v(vdd) v(vgi) v(vgz) v(ok) i(vmb1a) i(vmb1b) i(vmt1a) i(vmt1b) i(vmb2) i(vmt2) i(vmz)

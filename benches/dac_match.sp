@@ -43,8 +43,8 @@ xub2a vdd 0 vddl vgi vddl 0 mb2 vg dac_cell w=29.94
 xub2b vdd 0 vddl vgi vddl 0 vg vg dac_cell w=29.94
 xut2a vdd 0 vddl vgi vddl 0 mt2 vg dac_cell w=22.47
 xut2b vdd 0 vddl vgi vddl 0 vg vg dac_cell w=22.47
-xza vdd 0 vddl vgz vddl 0 mz vg dac_cell w=16.36 l=0.5
-xzb vdd 0 vddl vgz vddl 0 vg vg dac_cell w=16.36 l=0.5
+xza vdd 0 vddl vgz vddl 0 mz vg dac_cell w=16.2 l=0.5 ft=6 fm=12
+xzb vdd 0 vddl vgz vddl 0 vg vg dac_cell w=16.2 l=0.5 ft=6 fm=12
 
 .control
 set num_threads=1

@@ -41,8 +41,8 @@ vsel sels 0 dc 0 pulse(0 {vdd} 10n 50p 50p 1 2)
 xk1 sels 0 0 vddl vddl sel1 sky130_fd_sc_hd__inv_2
 xk2 sel1 0 0 vddl vddl sel sky130_fd_sc_hd__inv_2
 xk3 sel 0 0 vddl vddl seln sky130_fd_sc_hd__inv_2
-xza vdd 0 vddl vgz sel seln zp zn dac_cell w=16.36 l=0.5
-xzb vdd 0 vddl vgz sel seln zp zn dac_cell w=16.36 l=0.5
+xza vdd 0 vddl vgz sel seln zp zn dac_cell w=16.2 l=0.5 ft=6 fm=12
+xzb vdd 0 vddl vgz sel seln zp zn dac_cell w=16.2 l=0.5 ft=6 fm=12
 
 * loads: both quantizers, tracking (clocks low)
 xqb vdd 0 vddl ib_qb sbp sbn 0 0 qb1 qb0 qb1n qb0n quant

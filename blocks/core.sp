@@ -7,8 +7,9 @@ xqb vdd vss vddl ib_qb sbp sbn ckb hb qb1 qb0 qb1n qb0n quant
 xqt vdd vss vddl ib_qt stp stn ckt ht qt1 qt0 qt1n qt0n quant
 
 * DAC Z: unit a follows qb0, unit b qb1; code +1 puts both on zp and lowers sT by 0.598 V.
-* 15 uA a unit from vgz (the 20 uA line diode scaled, same stack): 2 x 15 uA x 10 kohm = 0.3 V.
+* 15 uA a unit from vgz: six 2.7 um and twelve 3.6 um fingers against the 20 uA line diode's eight
+* and sixteen in dacbias, so 3/4 of the line by count; 2 x 15 uA x 10 kohm = 0.3 V.
 * The complementary selects come from B's hold latches, so sel and seln cross together.
-xza vdd vss vddl vgz qb0 qb0n zp zn dac_cell w=16.36 l=0.5
-xzb vdd vss vddl vgz qb1 qb1n zp zn dac_cell w=16.36 l=0.5
+xza vdd vss vddl vgz qb0 qb0n zp zn dac_cell w=16.2 l=0.5 ft=6 fm=12
+xzb vdd vss vddl vgz qb1 qb1n zp zn dac_cell w=16.2 l=0.5 ft=6 fm=12
 .ends core

@@ -7,9 +7,11 @@
 
 xl1 pd vss vss vdd vdd pdb sky130_fd_sc_hd__inv_1
 
-* line diode, built as Z's unit stack (l 0.5) so that Z mirrors it directly
-xt1 m1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=21.5 l=0.5 ad=6.24 as=6.24 pd=43.6 ps=43.6
-xm1 ib ib m1 vdd sky130_fd_pr__pfet_01v8 w=57.3 l=0.5 ad=16.6 as=16.6 pd=115.2 ps=115.2
+* line diode, built as Z's unit stack from its fingers (2.7 and 3.6 um at l 0.5): eight and sixteen
+* against Z's six and twelve, so Z carries 3/4 of the line by count. Every copy of ib below is made
+* of the same fingers, since a wide device mirrors a narrow-finger diode far from its width ratio.
+xt1 m1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=8 mult=8 ad=0.78 as=0.78 pd=5.98 ps=5.98
+xm1 ib ib m1 vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.5 m=16 mult=16 ad=1.04 as=1.04 pd=7.78 ps=7.78
 
 * vgz: 50 kohm and 1 pF to vdd keep the unit switching off the bias line
 xr1 ib vgz vss sky130_fd_pr__res_high_po_0p35 l=50
@@ -49,8 +51,8 @@ xc2 xz vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * wake-up buffer: current-mirror OTA, 20 uA tail, gain 8 into the units' 150 pF, off after ow.
 * The pull-down is w 320 at L 1, in weak inversion, so it stays saturated with vgi at 0.1 V.
 * Devices named xw work only in wake-up and carry no current once the line loop holds vgi.
-xt5 m5 ib vdd vdd sky130_fd_pr__pfet_01v8 w=21.5 l=0.5 ad=6.24 as=6.24 pd=43.6 ps=43.6
-xw6 ou ib m5 vdd sky130_fd_pr__pfet_01v8 w=57.3 l=0.5 ad=16.6 as=16.6 pd=115.2 ps=115.2
+xt5 m5 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=8 mult=8 ad=0.78 as=0.78 pd=5.98 ps=5.98
+xw6 ou ib m5 vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.5 m=16 mult=16 ad=1.04 as=1.04 pd=7.78 ps=7.78
 xs46 ot owd ou vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xw8 od vgi ot ot sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xw9 oe vr ot ot sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
@@ -66,8 +68,9 @@ xc3 vgi vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xs48 vgi owb vo vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * line wake-up kick: pulls vgi down hard while it is more than about 10 mV above vr, until ow
-xt4 m4 ib vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.5 ad=1.57 as=1.57 pd=11.4 ps=11.4
-xm16 ct ib m4 vdd sky130_fd_pr__pfet_01v8 w=14.3 l=0.5 ad=4.15 as=4.15 pd=29.2 ps=29.2
+* tail: two and four of the diode's fingers, 5 uA
+xt4 m4 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=2 mult=2 ad=0.78 as=0.78 pd=5.98 ps=5.98
+xm16 ct ib m4 vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.5 m=4 mult=4 ad=1.04 as=1.04 pd=7.78 ps=7.78
 xl11 kd vgi ct ct sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl12 k vr ct ct sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl13 kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -85,16 +88,20 @@ xsd4 ms vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 p
 xs20 s vss cs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm24 s nk vss vss sky130_fd_pr__nfet_01v8 w=1.98 l=4 ad=0.57 as=0.57 pd=4.54 ps=4.54
 xl15 s vss vss vdd vdd sb sky130_fd_sc_hd__inv_1
-xt10 t ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* timer: 2.5 uA (one and two of the ib diode's fingers) into 0.35 pF; the pair ends in triode
+* once t is high (xt)
+xt10 m10 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 ad=0.78 as=0.78 pd=5.98 ps=5.98
+xt10c t ib m10 vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.5 m=2 mult=2 ad=1.04 as=1.04 pd=7.78 ps=7.78
 xs16 t sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc5 t vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc5 t vss sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
 xl16 t vss vss vdd vdd tb sky130_fd_sc_hd__inv_1
 xl17 tb vss vss vdd vdd ok sky130_fd_sc_hd__inv_1
 
 * end of wake-up (ow): about 0.12 us after ok, once the buffer has vgi on vr
-xt38 t2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt38 m38 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 ad=0.78 as=0.78 pd=5.98 ps=5.98
+xt38c t2 ib m38 vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.5 m=2 mult=2 ad=1.04 as=1.04 pd=7.78 ps=7.78
 xs38 t2 tb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc6 t2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc6 t2 vss sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
 xl18 t2 vss vss vdd vdd owb sky130_fd_sc_hd__inv_4
 xl19 owb vss vss vdd vdd ow sky130_fd_sc_hd__inv_1
 * owb opens the buffer's output switch and C_z's hold first; four gates later (owd) the buffer and
@@ -131,12 +138,12 @@ xm32 pg xg2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 xm33 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pull-up, four copies of xm33 (8 uA)
 xm34 vgi pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pull-down, four units of 2 uA at 0.12 uA/um: weak inversion, so that it stays saturated with vgi at
+* pull-down, four units of 2.5 uA at 0.16 uA/um: weak inversion, so that it stays saturated with vgi at
 * 0.1 V (ss_cold) and its output conductance stays far below the line's 1 uS/pF at 1 MHz
 xm35 vgi nw vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=4 mult=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
-* its gate: one unit on 2 uA, a tenth of the ib diode
-xt41 m41 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.15 l=0.5 ad=0.62 as=0.62 pd=4.88 ps=4.88
-xm41c nw ib m41 vdd sky130_fd_pr__pfet_01v8 w=5.73 l=0.5 ad=1.66 as=1.66 pd=12.04 ps=12.04
+* its gate: one unit on 2.5 uA, one and two of the ib diode's fingers (an eighth)
+xt41 m41 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 ad=0.78 as=0.78 pd=5.98 ps=5.98
+xm41c nw ib m41 vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.5 m=2 mult=2 ad=1.04 as=1.04 pd=7.78 ps=7.78
 xm41 nw nw vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 * xq: ten copies of the output stage's balance (one pull-down unit through a pfet diode and mirror
 * as xm33, xm34), so it sits where x2 balances the line, and charges C_z in about 0.3 us

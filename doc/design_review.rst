@@ -55,7 +55,8 @@ First round
      - High
      - int1's units at 0.07% (about 1,500 um2 each), matched windows, unit swapping at zero codes, and a gate
        line brought up fast at wake-up.
-     - dac_match (dac_channel_mismatch: sigma 0.088% over 10 samples against 0.07%, listed); dac (unit
+     - dac_match (dac_channel_mismatch: sigma 0.050% over 10 samples against 0.07%, on draws that moved with the
+       netlist; the units are sized at the limit, 0.072%); dac (unit
        currents, gate-line wake, met); sndr_model_mismatch (not built yet).
    * - D7
      - The trim is set at 27 C, but res_high_po drifts +6.2% by 125 C, and no row judged the hot end.
@@ -262,3 +263,8 @@ Found in later runs
      - Low
      - Documents say so; no circuit change.
      - README results notes; datasheet, Trim.
+   * - L2
+     - DAC Z's drawn 4 um fingers mirrored dacbias's wide diode 16 to 18% strong: 0.35 V a code extracted.
+     - High
+     - Units and diode built from equal fingers, ratio by count.
+     - core_z_per_code (critpath, extracted); misses at -40 C from the summer's settling, listed.

@@ -666,16 +666,21 @@ class Parts:
 
     def m(self, name, wmax=5.0, pieces=1, body=None, slot=0.0):
         """A MOS as `pieces` equal parallel parts (for interleaving), fingers of at most wmax;
-        `slot` widens its place for more stub positions."""
+        `slot` widens its place for more stub positions. A device given as m copies is drawn as
+        exactly m fingers of its own width, so that a mirror built by finger count stays one."""
         key, d = self.get(name)
         dn, g, s, b = d["nets"]
         if body is not None and b != body:
             raise SystemExit(f"{key}: body {b}, row body {body}")
         kind = "n" if "nfet" in d["model"] else "p"
-        w, l = d["params"]["w"] / pieces, d["params"]["l"]
-        nf = max(1, int(math.ceil(w / wmax - 1e-9)))
-        while w / nf < 0.42:
-            nf -= 1
+        copies = self.copies(key, d, pieces, wmax)
+        if copies:
+            w, l, nf = d["params"]["w"] * copies, d["params"]["l"], copies
+        else:
+            w, l = d["params"]["w"] / pieces, d["params"]["l"]
+            nf = max(1, int(math.ceil(w / wmax - 1e-9)))
+            while w / nf < 0.42:
+                nf -= 1
         out = [mos(key, kind, w, l, nf, (dn, g, s), slot) for _ in range(pieces)]
         for it in out:
             it.body = b
@@ -737,12 +742,26 @@ class Parts:
         return sorted(k[len(self.prefix):] for k, d in self.dev.items()
                       if k.startswith(pre) and model in (d["model"] or ""))
 
+    @staticmethod
+    def copies(key, d, pieces, wmax):
+        """Fingers per piece of a device given as m copies (0 for a single device)."""
+        m = int(round(d["params"].get("m", 1)))
+        if m == 1:
+            return 0
+        if m % pieces or d["params"]["w"] > wmax:
+            raise SystemExit(f"{key}: m={m} of w={d['params']['w']} does not split into {pieces} "
+                             f"pieces of fingers up to {wmax} um")
+        return m // pieces
+
     def dummy(self, like, net, wmax=5.0, pieces=1):
         """A shorted dummy with one finger of `like` (as split by m()): all terminals on `net`."""
         key, d = self.get(like)
         kind = "n" if "nfet" in d["model"] else "p"
-        w = d["params"]["w"] / pieces
-        w = w / max(1, int(math.ceil(w / wmax - 1e-9)))
+        if self.copies(key, d, pieces, wmax):
+            w = d["params"]["w"]
+        else:
+            w = d["params"]["w"] / pieces
+            w = w / max(1, int(math.ceil(w / wmax - 1e-9)))
         it = mos(key + "_dummy", kind, w, d["params"]["l"], 1, (net, net, net))
         it.body = net
         return it

@@ -34,8 +34,8 @@ cgi vgi vdd 100p
 * it sits once settled (the DC solution also has a balanced state that no transient reaches)
 rhold xdb.s vdd 100k
 vsa sa 0 {vdd}
-xza vdd 0 vddl vgz sa 0 zp zn dac_cell w=16.36 l=0.5
-xzb vdd 0 vddl vgz 0 sa zp zn dac_cell w=16.36 l=0.5
+xza vdd 0 vddl vgz sa 0 zp zn dac_cell w=16.2 l=0.5 ft=6 fm=12
+xzb vdd 0 vddl vgz 0 sa zp zn dac_cell w=16.2 l=0.5 ft=6 fm=12
 xqb vdd 0 vddl ib_qb sbp sbn 0 0 qb1 qb0 qb1n qb0n quant
 xqt vdd 0 vddl ib_qt stp stn 0 0 qt1 qt0 qt1n qt0n quant
 

@@ -211,6 +211,34 @@ left the sinks at -26 mV of margin at ff_hot and moved a threshold by 7.4 mV).
 **sT's wire.** 157 um from the summer's spine to T's inputs gave sT 49 fF behind a 10 kohm load; the summer
 now sits over T's inputs (2.4 um). zp and zn grew to 355 um, but they are regulated nodes.
 
+**DAC Z drawn 16 to 18% strong.** The layout script split every MOS into fingers of at most 5 um, so Z's
+source and cascode became 4.09 and 4.365 um fingers, while dacbias's line diode, which they mirror, was one
+21.5 and one 57.3 um device. The kit's pfet is much stronger per um when narrow (at l 0.5 and tt a 2.7 um
+finger carries 1.46 times its share of a 16.2 um device), so the drawn units ran 16 to 18% over their ratio
+while LVS matched, since the widths add up. The extracted step was 0.352 V a code at tt, 125 C against 0.288
+to 0.31 V (core_z_per_code, `signoff sim signoff/core.toml critpath`); the model's ideal loop with Z 1.177
+times, run by hand, gives 52.7 dB over the six tones against 57.9. critpath_flag had not caught it: it
+trips only on a short step. Fix: Z's units and the line diode are built from one finger (2.7 and 3.6 um at l
+0.5), six and twelve against eight and sixteen, so the ratio is a count; dac_cell takes finger counts (ft,
+fm), and the layout draws a device given as m copies as exactly m fingers. Every other copy of the ib line
+in dacbias moved to the same fingers: the diode's Vsg fell 22 mV at tt, which cost the two timers' 1 um
+pfets 19% of their current (wake 0.863 to 0.897 us at tt); they are now a finger pair at 2.5 uA into 13.3 um
+plates. After, each by `signoff sim` at one corner: 0.2985 V a code at tt, 125 C, 0.3025 V at ss_cold, 125 C
+and 0.2925 to 0.2937 V at ff_hot extracted, 0.2918 V at ff_hot on the schematic summer bench; the critical
+path 4.75 ns at ss_cold, 125 C; wake 0.863 us at tt and 0.933 us at ff_hot. The two new timer devices shift
+every later mismatch draw of the dac_match deck: with the same ten seeds dac_channel_mismatch reads 0.050 %
+(tt) where it read 0.088 %, so the row now passes on different draws, not on a better unit; the units are
+still sized for 0.072 % (150 seeds), at the row's limit.
+
+**Open: the extracted Z step at -40 C.** core_z_per_code reads 0.2843 V (tt) and 0.2840 V (ss_cold) at -40 C
+against 0.288 V. The units are not the cause: in the critical-path deck by hand at tt, -40 C their gate
+line, selects and stack nodes are steady from 4 ns after B's edge, and with T's clock held off the
+extracted sT goes on moving for several ns, to 0.2929 V a code about 9 ns after the edge, where the
+schematic sits at 0.2924 V from 2.5 ns on. The extracted regulated nodes zp and zn ring with a period of
+about 5 ns there, so sT is 2.8 % short when T samples. The summer's loop is the place to look (its stability
+deck overstates its margin; README, notes on the results table). The ideal loop with Z 0.95 times gives
+57.1 dB (model, run by hand), so the 54 dB row is not at stake from this alone.
+
 The extracted critical path, through these steps at ss_cold, 125 C: 5.08, 4.89, 5.51 (measured at T's
 preamplifier inputs from here on, as the architecture defines the path), 5.33, 5.15, 5.12, 5.07, 4.84 and
 4.79 ns.
