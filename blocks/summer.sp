@@ -44,8 +44,9 @@ xua ta nt vss vss sky130_fd_pr__nfet_01v8 w=240 l=2 ad=69.6 as=69.6 pd=480.6 ps=
 xpa ha ha vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xqa ga ha vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsa ga pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* compensation at g
-xka ga vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* compensation at g: 128 fF, sized on the extracted core, where g's wiring adds 80 to 95 fF and the
+* mirror and tail nodes carry 77 to 120 fF; with 32 fF the drawn regulated nodes rang at about 250 MHz
+xka ga vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * node zp: x1n and x2n in, stn out; as zn
 xrb10 x1n rb1_1 vss sky130_fd_pr__res_high_po_0p69 l=5.952
@@ -76,7 +77,7 @@ xub tb nt vss vss sky130_fd_pr__nfet_01v8 w=240 l=2 ad=69.6 as=69.6 pd=480.6 ps=
 xpb hb hb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xqb gb hb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsb gb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkb gb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xkb gb vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * node sa: x2p in, sbp out; as zn without the x1 input (3.33 kohm units, 72 uA sink). With 10 kohm
 * units the drawn sB settled with a 4 ns time constant and B sampled it late.
@@ -98,7 +99,7 @@ xuc tc nt vss vss sky130_fd_pr__nfet_01v8 w=240 l=2 ad=69.6 as=69.6 pd=480.6 ps=
 xpc hc hc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xqc gc hc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsc gc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkc gc vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xkc gc vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * node sb: x2n in, sbn out; as sa
 xrd20 x2n rd2_1 vss sky130_fd_pr__res_high_po_0p69 l=5.952
@@ -119,7 +120,7 @@ xud td nt vss vss sky130_fd_pr__nfet_01v8 w=240 l=2 ad=69.6 as=69.6 pd=480.6 ps=
 xpd hd hd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xqd gd hd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsd gd pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkd gd vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xkd gd vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * bias: line diode, nfet line (20 uA each), 0.35 V reference as 10 uA into 35 kohm, and its
 * follower, shared by the four amplifiers

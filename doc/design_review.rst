@@ -266,5 +266,5 @@ Found in later runs
    * - L2
      - DAC Z's drawn 4 um fingers mirrored dacbias's wide diode 16 to 18% strong: 0.35 V a code extracted.
      - High
-     - Units and diode built from equal fingers, ratio by count.
-     - core_z_per_code (critpath, extracted); misses at -40 C from the summer's settling, listed.
+     - Units and diode from equal fingers, ratio by count.
+     - core_z_per_code (critpath, extracted, every corner); summer's compensation sized on extraction.

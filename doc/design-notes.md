@@ -230,14 +230,21 @@ every later mismatch draw of the dac_match deck: with the same ten seeds dac_cha
 (tt) where it read 0.088 %, so the row now passes on different draws, not on a better unit; the units are
 still sized for 0.072 % (150 seeds), at the row's limit.
 
-**Open: the extracted Z step at -40 C.** core_z_per_code reads 0.2843 V (tt) and 0.2840 V (ss_cold) at -40 C
-against 0.288 V. The units are not the cause: in the critical-path deck by hand at tt, -40 C their gate
-line, selects and stack nodes are steady from 4 ns after B's edge, and with T's clock held off the
-extracted sT goes on moving for several ns, to 0.2929 V a code about 9 ns after the edge, where the
-schematic sits at 0.2924 V from 2.5 ns on. The extracted regulated nodes zp and zn ring with a period of
-about 5 ns there, so sT is 2.8 % short when T samples. The summer's loop is the place to look (its stability
-deck overstates its margin; README, notes on the results table). The ideal loop with Z 0.95 times gives
-57.1 dB (model, run by hand), so the 54 dB row is not at stake from this alone.
+**The extracted Z step short at -40 C.** With the units mended, core_z_per_code still read 0.2843 V (tt) and
+0.2840 V (ss_cold) at -40 C against 0.288 V, and critpath_decision tripped there (sT stepped 0.5687 V for
+two codes against 0.576 V). The units were not the cause: in the critical-path deck by hand at tt, -40 C
+their gate line, selects and stack nodes were steady from 4 ns after B's edge, and with T's clock held off
+the extracted sT went on moving for several ns, to 0.2929 V a code 9 ns after the edge, where the schematic
+sat at 0.2924 V from 2.5 ns on. The extracted summer's amplifier nodes carry wiring the schematic lacks (g
+80 to 95 fF against a 32 fF compensation plate, the mirror nodes h 77 fF, the tails 97 to 120 fF), so its
+regulated nodes rang at about 250 MHz (period near 4 ns) and sT was 2.8 % short when T sampled. Plates of
+72, 128, 200 and 288 fF at g, tried on the extracted netlist by hand at six corner and temperature ends:
+128 fF gave the narrowest spread of the step (0.2890 to 0.2971 V a code, against 0.2840 to 0.3025 V at 32
+fF); less left the -40 C ringing, more left sT under-settled at ss_cold, 125 C. With 128 fF drawn,
+`signoff sim signoff/core.toml critpath` at each corner: 0.2893 to 0.2991 V a code, critical path at most
+4.82 ns (ss_cold, 125 C); on the schematic summer_z_settle 1.74 ns and summer_z_per_code 0.2915 V at
+ss_cold. The margin to the row is thin (0.4 % at tt, -40 C); shorter amplifier nodes in the summer's layout
+are the lasting fix.
 
 The extracted critical path, through these steps at ss_cold, 125 C: 5.08, 4.89, 5.51 (measured at T's
 preamplifier inputs from here on, as the architecture defines the path), 5.33, 5.15, 5.12, 5.07, 4.84 and
