@@ -88,20 +88,19 @@ xsd4 ms vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 p
 xs20 s vss cs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm24 s nk vss vss sky130_fd_pr__nfet_01v8 w=1.98 l=4 ad=0.57 as=0.57 pd=4.54 ps=4.54
 xl15 s vss vss vdd vdd sb sky130_fd_sc_hd__inv_1
-* timer: 2.5 uA (one and two of the ib diode's fingers) into 0.35 pF; the pair ends in triode
-* once t is high (xt)
-xt10 m10 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 ad=0.78 as=0.78 pd=5.98 ps=5.98
-xt10c t ib m10 vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.5 m=2 mult=2 ad=1.04 as=1.04 pd=7.78 ps=7.78
+* timer: a lone pfet on ib, 2.2 uA at tt into 0.31 pF; l 0.5 for the line diode's Vsg, which its fingers
+* set 22 mV lower than a wide diode would (a cascoded copy made ngspice's operating point fail at ff,
+* 1.98 V, 125 C with R and C high)
+xt10 t ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs16 t sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc5 t vss sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
+xc5 t vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 xl16 t vss vss vdd vdd tb sky130_fd_sc_hd__inv_1
 xl17 tb vss vss vdd vdd ok sky130_fd_sc_hd__inv_1
 
 * end of wake-up (ow): about 0.12 us after ok, once the buffer has vgi on vr
-xt38 m38 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 ad=0.78 as=0.78 pd=5.98 ps=5.98
-xt38c t2 ib m38 vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.5 m=2 mult=2 ad=1.04 as=1.04 pd=7.78 ps=7.78
+xt38 t2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs38 t2 tb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc6 t2 vss sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
+xc6 t2 vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 xl18 t2 vss vss vdd vdd owb sky130_fd_sc_hd__inv_4
 xl19 owb vss vss vdd vdd ow sky130_fd_sc_hd__inv_1
 * owb opens the buffer's output switch and C_z's hold first; four gates later (owd) the buffer and

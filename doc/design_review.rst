@@ -55,8 +55,7 @@ First round
      - High
      - int1's units at 0.07% (about 1,500 um2 each), matched windows, unit swapping at zero codes, and a gate
        line brought up fast at wake-up.
-     - dac_match (dac_channel_mismatch: sigma 0.050% over 10 samples against 0.07%, on draws that moved with the
-       netlist; the units are sized at the limit, 0.072%); dac (unit
+     - dac_match (dac_channel_mismatch: sigma 0.088% over 10 samples against 0.07%, listed); dac (unit
        currents, gate-line wake, met); sndr_model_mismatch (not built yet).
    * - D7
      - The trim is set at 27 C, but res_high_po drifts +6.2% by 125 C, and no row judged the hot end.

@@ -222,13 +222,14 @@ trips only on a short step. Fix: Z's units and the line diode are built from one
 0.5), six and twelve against eight and sixteen, so the ratio is a count; dac_cell takes finger counts (ft,
 fm), and the layout draws a device given as m copies as exactly m fingers. Every other copy of the ib line
 in dacbias moved to the same fingers: the diode's Vsg fell 22 mV at tt, which cost the two timers' 1 um
-pfets 19% of their current (wake 0.863 to 0.897 us at tt); they are now a finger pair at 2.5 uA into 13.3 um
-plates. After, each by `signoff sim` at one corner: 0.2985 V a code at tt, 125 C, 0.3025 V at ss_cold, 125 C
-and 0.2925 to 0.2937 V at ff_hot extracted, 0.2918 V at ff_hot on the schematic summer bench; the critical
-path 4.75 ns at ss_cold, 125 C; wake 0.863 us at tt and 0.933 us at ff_hot. The two new timer devices shift
-every later mismatch draw of the dac_match deck: with the same ten seeds dac_channel_mismatch reads 0.050 %
-(tt) where it read 0.088 %, so the row now passes on different draws, not on a better unit; the units are
-still sized for 0.072 % (150 seeds), at the row's limit.
+pfets 19% of their current (wake 0.863 to 0.897 us at tt). A cascoded pair of the diode's fingers at 2.5 uA
+restored the wake, but made ngspice's operating point fail in the summer bench at ff, 1.98 V, 125 C with R and
+C high (crossed corner: the weights read 0); lone pfets of l 0.5 at 2.2 uA into 12.5 um plates do both (wake
+0.861 us at tt, 0.941 us at ff_hot). The pair's two extra devices had also shifted every later mismatch draw
+of the dac_match deck, which then read 0.050 % on the same seeds; with the lone pfets it reads 0.088 % again.
+After, each by `signoff sim` at one corner: 0.2985 V a code at tt, 125 C, 0.3025 V at ss_cold, 125 C and
+0.2925 to 0.2937 V at ff_hot extracted, 0.2918 V at ff_hot on the schematic summer bench; the critical path
+4.75 ns at ss_cold, 125 C.
 
 **The extracted Z step short at -40 C.** With the units mended, core_z_per_code still read 0.2843 V (tt) and
 0.2840 V (ss_cold) at -40 C against 0.288 V, and critpath_decision tripped there (sT stepped 0.5687 V for
