@@ -115,3 +115,27 @@ The core's layout extracted (capacitance only), the rest of the deck from kit ce
 
 All six runs are at 125 C; ss_hot equals the locked ss_cold corner's 4.89 ns, since both are slow, 1.62 V,
 125 C with R and C high.
+
+## Rerun with DAC Z from equal fingers and the summer's 128 fF compensation
+
+After DAC Z's units and dacbias's line diode were rebuilt from one finger and the summer's compensation at
+g grew to 128 fF, the critpath, summer and dac benches ran once more at each crossing (2026-12-21, `signoff
+sim benches/crossed.toml BENCH --corner NAME`, on the tree of commit dfca79d). Critical path, extracted core,
+worst of -40 and 125 C, and DAC Z's step per code of B at T's sampling instant (-40 C, 125 C):
+
+| corner | ss_cold_hv | ff_hot_lv | ss_hot | ff_cold | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|
+| delay | 4.58 ns | 3.90 ns | 4.82 ns | 3.51 ns | 4.16 ns | 4.34 ns |
+| Z step, V a code | 0.2915, 0.2990 | 0.2878, 0.2950 | 0.2895, 0.2905 | 0.2920, 0.2970 | 0.2886, 0.3025 | 0.2894, 0.2922 |
+
+- critpath_decision trips at ff_hot_lv, -40 C: B decides right, but sT steps 0.5757 V for two codes against
+  the flag's 0.576 V (0.2878 V a code against the summer rows' 0.288 V). Everywhere else it holds, with
+  0.1 to 0.5 % to spare at -40 C.
+- summer: summer_z_settle reads 2.02 ns at ss_hot against 2 ns on the schematic (the larger compensation;
+  the extracted critical path there is 4.82 ns against 5 ns); summer_weight_st_x2 0.7179 at ff_hot_lv and
+  summer_saturation 46.4 mV at ss_rc_low, as before. Every other summer row met at every crossing.
+- dac: as before, dac_wake over 1 us at ss_cold_hv (1.22 us), ss_hot (1.22), ss_rc_low (1.12) and
+  ff_rc_high (1.74); dac_unit_current 1.14 % at ff_rc_high; the units out of gate drive at ss_rc_low (4.1 mV
+  of saturation margin); dac_supply_sensitivity 7.7 to 76 %/V. DAC Z's unit current (against 14.94 uA
+  scaled by the sourced line) is -0.9 to +1.3 % off, and -1.8 % at ss_rc_low.
+

@@ -6,11 +6,11 @@ the macro gives 80 million 3-level samples a second as two codes per period of i
 transfer function has a zero pair at 1.15 MHz, which puts the ideal loop's quantization noise at 57.5 dB
 below a -3 dBFS, 500 kHz signal in the band.
 
-Figures below are from the CI run of 2026-12-21 (`bash .ci/run`: the sign-off of signoff/goava.toml and
-signoff/core.toml), worst over tt, ss_cold and ff_hot and both temperature ends where the row asks, unless
-a row says otherwise. The core (both quantizers, DAC Z and the summer) is drawn; its figures are from the
-extracted layout. The whole-loop figures (mean code, wake-up, power, power-down current) are not measured
-in this cut: the loop bench takes about an hour a corner and CI stops it at 30 minutes.
+Figures below are from the CI run of 2026-12-21 on commit dfca79d (`bash .ci/run`: the sign-off of
+signoff/goava.toml and signoff/core.toml), worst over tt, ss_cold and ff_hot and both temperature ends where
+the row asks, unless a row says otherwise. The core (both quantizers, DAC Z and the summer) is drawn; its
+figures are from the extracted layout. The whole-loop figures (mean code, wake-up, power, power-down current)
+are not measured in this cut: the loop bench takes about an hour a corner and CI stops it at 30 minutes.
 
 ![Core layout](core_layout.png)
 
@@ -34,7 +34,8 @@ in this cut: the loop bench takes about an hour a corner and CI stops it at 30 m
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| critical path | B's clock edge to T's preamplifier inputs within 0.5 LSB | | | 4.89 | ns | extracted core, ss_cold, 125 C |
+| critical path | B's clock edge to T's preamplifier inputs within 0.5 LSB | | | 4.82 | ns | extracted core, ss_cold, 125 C |
+| DAC Z step of sT | per code of B, at T's sampling instant | 0.289 | | 0.299 | V | extracted core, every corner and temperature end |
 | op-amp differential PSRR at 1 MHz | int1's network, 30 mismatch samples a corner | 64.5 | | | dB | schematic |
 | bias start-up | 10 ns supply ramp to every line within 5% | | | 0.22 | us | schematic |
 | wake-up, supply ramp's end to valid | pd low | | | 1.23 | us | schematic, sequencer RTL |
@@ -43,7 +44,7 @@ in this cut: the loop bench takes about an hour a corner and CI stops it at 30 m
 | power-down current, blocks | op-amp, bias, clkgen at ff, 125 C | | | 0.007, 0.012, 0.066 | uA | schematic |
 | comparator offset | sigma, 10 mismatch samples, untrimmed | | 4.8, 6.2 | 7.5 | mV | schematic, tt |
 | DAC unit current | against its ratio | | | 0.32 | % | schematic |
-| DAC wake-up | pd low to the gate line within 1% | | | 0.96 | us | schematic |
+| DAC wake-up | pd low to the gate line within 1% | | | 0.94 | us | schematic |
 | DAC supply sensitivity | unit current per volt at 1 MHz | | 6 to 10 | | %/V | schematic; the 1 %/V target is not met |
 | rc_trim found from rcmon | the replica's R*C (one resistor unit, one 31.6 um plate and the array's nominal law) at the chosen code against the aim of 0.984; not the integrators' own R*C (see Trim) | | | 0.61 | % | schematic |
 | ideal SQNR | -3 dBFS, average of six tones from 0.3 to 1.7 MHz, 2 MHz band | | 57.9 | | dB | model, ideal loop |
