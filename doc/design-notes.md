@@ -247,6 +247,13 @@ fF); less left the -40 C ringing, more left sT under-settled at ss_cold, 125 C. 
 ss_cold. The margin to the row is thin (0.4 % at tt, -40 C); shorter amplifier nodes in the summer's layout
 are the lasting fix.
 
+**Open: other mirrors split unlike their references.** The same split applies wherever the layout's
+fingers differ between a diode and its copies. The quantizers' threshold sinks (3.85 um fingers) against
+their diode (10 um fingers) mirror 8.2 % weaker than the schematic's single 15.39 and 40 um devices at l 4,
+and the summer's sinks 1.4 to 1.7 % (an operating point by hand at tt, one device pair each), which would
+set the drawn thresholds about 8 % low. Not measured on the extracted core yet (signoff/pending,
+drawn_mirrors).
+
 The extracted critical path, through these steps at ss_cold, 125 C: 5.08, 4.89, 5.51 (measured at T's
 preamplifier inputs from here on, as the architecture defines the path), 5.33, 5.15, 5.12, 5.07, 4.84 and
 4.79 ns.
