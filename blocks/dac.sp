@@ -1,8 +1,8 @@
 * DAC unit: stacked pfet source, steering pair as cascode, one identical driver per switch
 * sel and seln come from identical paths and cross once per edge, so the +1 and -1 levels see
 * the same switching charge.
-* ft and fm: xt1's and xm1's fingers, each w/ft and 8w/(3 fm) wide. A unit that mirrors a reference
-* line is built from the reference's own finger, so the ratio is a count of equal fingers: the kit's
+* ft and fm: xt1's and xm1's fingers, each w/ft and 8w/(3 fm) wide. DAC Z's units, which are drawn,
+* are built from their line diode's own finger, so the ratio is a count of equal fingers: the kit's
 * pfet is far stronger per um when narrow (a 2.7 um finger carries 1.46 times its share of a 16.2 um
 * device at l 0.5), so unequal widths do not mirror by their ratio.
 .subckt dac_cell vdd vss vddl vg sel seln outp outn w=30 l=20 ft=1 fm=1

@@ -8,8 +8,9 @@
 xl1 pd vss vss vdd vdd pdb sky130_fd_sc_hd__inv_1
 
 * line diode, built as Z's unit stack from its fingers (2.7 and 3.6 um at l 0.5): eight and sixteen
-* against Z's six and twelve, so Z carries 3/4 of the line by count. Every copy of ib below is made
-* of the same fingers, since a wide device mirrors a narrow-finger diode far from its width ratio.
+* against Z's six and twelve, so Z carries 3/4 of the line by count. The ib copies that set a current
+* (buffer tail, kick tail, pull-down reference) are made of the same fingers, since a wide device
+* mirrors a narrow-finger diode far from its width ratio; the timers are lone pfets.
 xt1 m1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=0.5 m=8 mult=8 ad=0.78 as=0.78 pd=5.98 ps=5.98
 xm1 ib ib m1 vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.5 m=16 mult=16 ad=1.04 as=1.04 pd=7.78 ps=7.78
 

@@ -45,7 +45,7 @@ xpa ha ha vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 xqa ga ha vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsa ga pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * compensation at g: 128 fF, sized on the extracted core, where g's wiring adds 80 to 95 fF and the
-* mirror and tail nodes carry 77 to 120 fF; with 32 fF the drawn regulated nodes rang at about 250 MHz
+* mirror and tail nodes carry 77 to 120 fF
 xka ga vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * node zp: x1n and x2n in, stn out; as zn

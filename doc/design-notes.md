@@ -227,6 +227,8 @@ restored the wake, but made ngspice's operating point fail in the summer bench a
 C high (crossed corner: the weights read 0); lone pfets of l 0.5 at 2.2 uA into 12.5 um plates do both (wake
 0.861 us at tt, 0.941 us at ff_hot). The pair's two extra devices had also shifted every later mismatch draw
 of the dac_match deck, which then read 0.050 % on the same seeds; with the lone pfets it reads 0.088 % again.
+The dac_charge bench at tt moved with dacbias's fingered copies: dac_charge_supply 4.0 to 6.8 %/V, level
+error 0.167 to 0.099 %, swapped zero 0.333 to 0.035 % (pre-change tree run by hand); not traced yet.
 After, each by `signoff sim` at one corner: 0.2985 V a code at tt, 125 C, 0.3025 V at ss_cold, 125 C and
 0.2925 to 0.2937 V at ff_hot extracted, 0.2918 V at ff_hot on the schematic summer bench; the critical path
 4.75 ns at ss_cold, 125 C.
