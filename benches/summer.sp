@@ -37,6 +37,9 @@ x1 vdds 0 pd ib_sum x1p x1n x2p x2n zp zn sbp sbn stp stn summer
 * DAC Z as in core, code set by sel through a kit inverter pair (code -1 until 10 ns, then +1)
 xdb vdd 0 pd ib_dac 0 vgi vgz dok dacbias
 cgi vgi vdd 100p
+* dacbias at its settled operating point, as in the stability deck: its flag held by a pull-up on the
+* comparator node, so that no operating point lands in the balanced state that no transient reaches
+rhold xdb.s vdd 100k
 vsel sels 0 dc 0 pulse(0 {vdd} 10n 50p 50p 1 2)
 xk1 sels 0 0 vddl vddl sel1 sky130_fd_sc_hd__inv_2
 xk2 sel1 0 0 vddl vddl sel sky130_fd_sc_hd__inv_2
