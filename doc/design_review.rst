@@ -225,7 +225,7 @@ Third round: the first transistor cut
      - Medium
      - A 1 ns cap outside the guide's windows; the run stops a fixed time after valid; pd_ua against a
        fine-step run.
-     - Not met: the loop takes about an hour a corner against 15 minutes (listed, loop_time); pd_ua with
+     - Not met: the loop takes 28 to 30 minutes a corner unloaded against 15 minutes (listed, loop_time); pd_ua with
        the short power-down read agrees with a 10 ps run within 0.1% at ff_hot (hand run).
    * - T13
      - Swing and HD3 rows did not reach the temperature ends.

@@ -6,11 +6,12 @@ the macro gives 80 million 3-level samples a second as two codes per period of i
 transfer function has a zero pair at 1.15 MHz, which puts the ideal loop's quantization noise at 57.5 dB
 below a -3 dBFS, 500 kHz signal in the band.
 
-Figures below are from the CI run of 2026-12-21 on commit dfca79d (`bash .ci/run`: the sign-off of
+Figures below are from the CI run of 2026-12-21 on commit 5bb7fd6 (`bash .ci/run`: the sign-off of
 signoff/goava.toml and signoff/core.toml), worst over tt, ss_cold and ff_hot and both temperature ends where
 the row asks, unless a row says otherwise. The core (both quantizers, DAC Z and the summer) is drawn; its
-figures are from the extracted layout. The whole-loop figures (mean code, wake-up, power, power-down current)
-are not measured in this cut: the loop bench takes about an hour a corner and CI stops it at 30 minutes.
+figures are from the extracted layout. The whole-loop figures come only from loop runs that end inside CI's 30-minute
+time-out: in this run tt and ff_hot did (1,770 and 1,675 s), ss_cold did not, so the mean code and wake-up
+have no figure at every corner yet.
 
 ![Core layout](core_layout.png)
 
@@ -42,6 +43,9 @@ are not measured in this cut: the loop bench takes about an hour a corner and CI
 | power at typical | int1, int2 | | 2.29 each | | mW | schematic, tt |
 | power at typical | summer, one quantizer, bias, clkgen | | 0.99, 0.40, 0.41, 0.40 | | mW | schematic, tt |
 | power-down current, blocks | op-amp, bias, clkgen at ff, 125 C | | | 0.007, 0.012, 0.066 | uA | schematic |
+| power-down current, macro | ff, 1.98 V, 125 C, without the sequencer's logic | | | 2.78 | uA | loop bench |
+| active power | tt, whole macro converting | | 7.20 | | mW | loop bench |
+| mean code error | 0.25 FS DC at tt | | 0 | | % FS | loop bench, against the ideal loop |
 | comparator offset | sigma, 10 mismatch samples, untrimmed | | 4.8, 6.2 | 7.5 | mV | schematic, tt |
 | DAC unit current | against its ratio | | | 0.32 | % | schematic |
 | DAC wake-up | pd low to the gate line within 1% | | | 0.94 | us | schematic |
@@ -87,8 +91,8 @@ rcmon_trim row; int2's is further off. No row of the specification limits the tr
 
 ## Known limits of this cut
 
-These stand in signoff/pending with their figures. The whole loop is not measured at any corner: it
-takes about an hour a corner. The DAC units' current moves 6 to 10 %/V with the supply at 1 MHz and their
+These stand in signoff/pending with their figures. The whole loop takes close to CI's 30-minute time-out
+a corner on an unloaded machine and ends inside it only at some corners (not at ss_cold in this run). The DAC units' current moves 6 to 10 %/V with the supply at 1 MHz and their
 charge per window up to 18 %/V at ss_cold, against 1 %/V; their +1 and -1 levels differ by up to 0.85%.
 int2 leaks 14% at 100 kHz at ff, 125 C. The ideal loop reads 0 for inputs below about 0.0041 FS (2 mV):
 quantizer dither is needed. At the crossed corner ss, 1.62 V, -40 C with R and C low the DAC units run

@@ -274,10 +274,12 @@ and cosine while the window is open, and the truncation-error control holds the 
 per 0.3 ns in a standalone run (the guide_misses row checks it in the loop). The power-down read is two
 clock periods under a 6 GHz pair: pd_ua 2.7807 uA at ff_hot against 2.7785 uA with 10 ps steps (+0.08%).
 
-**Open: the loop takes over an hour a corner.** Each accepted time point costs 60 to 88 ms (about six Newton
-iterations on about 1,500 devices); the 320 samples after valid that dc_mean needs come to about 50,000
-points, so a corner takes about an hour against the 15 minutes of the CI budget, and the CI run stops it at
-30 minutes. Hand runs to 1.0 us (ss_cold) and 0.75 us (ff_hot) took 770 s and 390 s.
+**Open: the loop takes close to half an hour a corner.** Each accepted time point costs 60 to 88 ms on a
+loaded machine (about six Newton iterations on about 1,500 devices) and about 21 ms on an unloaded one; a
+whole run is about 80,000 points, so a corner took about an hour under load and 28 to 30 minutes unloaded
+(the CI runs of 2026-12-21 on e6b2e8e and 5bb7fd6: tt 1,770 s, ff_hot 1,675 s, ss_cold stopped at the
+30-minute time-out), against the 15 minutes of the CI budget. Hand runs to 1.0 us (ss_cold) and 0.75 us
+(ff_hot) took 770 s and 390 s.
 
 **Open: the replay residual is the DACs, not the replay.** In a whole run at tt (before the clamp change,
 first step guide) the replay's residual was 0.8 to 1 LSB RMS. Fitting each block's share shows the
