@@ -17,7 +17,9 @@ to steps of about 8 ps (0.096 / f at reltol 1e-3 and trtol 7) while a comparator
 breakpoints cost about twice the steps: ngspice restarts from a tenth of the last step after each. Elsewhere
 the step is capped at 1 ns. Edges after the release with a step over 10 ps within 0.3 ns of them are counted
 (guide_misses). The power-down current is read over two clock periods just before pd falls, with a second
-pair at 6 GHz (pd_step_longest_ps); it is within 0.1% of a 10 ps run at ff_hot.
+pair at 6 GHz (pd_step_longest_ps); it is within 0.1% of a 10 ps run at ff_hot. The sequencer runs here as
+RTL, so pd_ua adds its routed cells' own power-down current, from a run of their transistors with seqclk
+held low as clkgen holds it (benches/seq_leak.py).
 
 Decision checks. Each comparator's decision is read from its hold latch one Ts after its clock edge and
 compared with the sign of its own preamplifier input at that edge. Inputs within DECISION_BAND are not
@@ -77,6 +79,7 @@ from goava.replay import (INTERNAL, block_weights, code_disagreements, dac_share
 from model.derive import SUMMER_V, TRIM_FIXED, TRIM_STEP, TS, derive  # noqa: E402
 from model.loop import forcing_dc_gains, run_from  # noqa: E402
 from run_decks import ngspice  # noqa: E402
+from seq_leak import LeakError, pd_current_ua  # noqa: E402
 
 DC_FS = 0.25
 FULL_SCALE_V = 0.5
@@ -457,6 +460,11 @@ def main():
     for name in ("pd_current", "valid_at", "release_at", "run_current", "vref_run", "end_time"):
         if name not in measured:
             sys.exit(f"loop: the measure {name} gave no value; see {folder}/loop.log")
+    # the sequencer runs as RTL here: its routed cells' power-down current comes from their own run
+    try:
+        sequencer_pd = pd_current_ua(os.environ["SIGNOFF_HEADER"], folder / "seq_leak")
+    except (LeakError, OSError) as error:
+        sys.exit(f"loop: the sequencer's power-down run failed: {error}")
     loop = derive()
     try:
         pins = read_record(folder / "pins.txt", vdd)
@@ -511,7 +519,9 @@ def main():
     except RecordError as error:
         sys.exit(f"loop: {error}")
     mean = float(chosen.mean())
-    print(f"pd_ua = {abs(measured['pd_current']) * 1e6:.4f}")
+    print(f"pd_ua = {abs(measured['pd_current']) * 1e6 + sequencer_pd:.4f}")
+    print(f"pd_analog_ua = {abs(measured['pd_current']) * 1e6:.4f}")
+    print(f"pd_sequencer_ua = {sequencer_pd:.4f}")
     print(f"pd_step_longest_ps = {pd_step * 1e12:.2f}")
     print(f"wake_us = {(codes.valid_at - PD_FALL) * 1e6:.4f}")
     print(f"mean_err_pct = {abs(mean - model_mean) * 100:.4f}")
