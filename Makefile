@@ -3,9 +3,9 @@ CONFIG  := signoff/goava.toml
 CORNER  ?= tt
 BENCHES := loop critpath psrr stability startup
 
-.PHONY: all tables model rtl layout test signoff $(BENCHES)
+.PHONY: all tables model rtl layout flow test signoff record $(BENCHES)
 
-all: model rtl layout
+all: model rtl layout flow
 
 tables:
 	python3 sizing/gmid.py
@@ -27,6 +27,10 @@ build/rtl/wake_seq.json: rtl/wake_seq.sv
 layout:
 	python3 layout/core.py build/layout/core.gds
 
+# the sequencer through the stock flow; its routed netlist must equal rtl/wake_seq_routed.v
+flow:
+	python3 flow/run.py build/flow
+
 test:
 	python3 -m pytest -q tests
 
@@ -36,3 +40,7 @@ $(BENCHES):
 signoff:
 	signoff run signoff/core.toml
 	signoff run signoff/goava.toml
+
+# the loop on a -3 dBFS tone for 2,048 samples, hours at one thread: outside CI (doc/long-record.md)
+record: layout
+	signoff sim benches/record.toml loop_record --corner $(CORNER)

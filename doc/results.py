@@ -6,7 +6,7 @@ Reads BUILD_DIR/signoff/core/spec/values.csv and BUILD_DIR/signoff/goava/spec/va
 build/ by default), the rows of signoff/core.toml and signoff/goava.toml with the files they include, and
 signoff/pending. The first table holds the specification's rows (the locked limits files), the second the
 project's own block rows. Each row gives its worst figure over the run, where it fell, the netlist it
-came from (schematic, extracted, or model for a command bench with no corner) and RUN_LABEL as its run. A
+came from (schematic, extracted, model, RTL or routed) and RUN_LABEL as its run. A
 row with no value is shown with the reason that signoff/pending gives for it.
 """
 
@@ -34,6 +34,9 @@ NOTES = {
     "1.98 V with R and C low (code 29), which misses this row's 1.5 %; int2's R*C is further off. No "
     "row of the specification sets a limit on the trim.",
 }
+
+# benches whose figure is not the netlist's own
+SOURCES = {"sndr": "model, on block runs of the schematic", "seq": "RTL", "flow": "routed"}
 
 
 def pending():
@@ -94,7 +97,10 @@ def line(config, spec, found, open_items, run, no_corner):
         worst = min(numbers) if "min" in spec else max(numbers)
     where = found[numbers.index(worst)]["where"]
     source = {"layout": "extracted"}.get(found[0]["netlist"], found[0]["netlist"])
-    if spec["figure"].split(".")[0] in no_corner:
+    bench = spec["figure"].split(".")[0]
+    if bench in SOURCES:
+        source = SOURCES[bench]
+    elif bench in no_corner:
         source = "model"
     met = ("min" not in spec or worst >= spec["min"]) and ("max" not in spec or worst <= spec["max"])
     if "stretch" in spec:
