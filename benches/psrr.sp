@@ -56,16 +56,22 @@ op
 print v(outp) v(outn) v(vgp) v(vgn) v(ib)
 set width=400
 show m : vds vgs vdsat vth id
-ac lin 1 1e6 1e6
+* 10 kHz to 100 MHz for the datasheet's curve (psrr.txt); the rows read 1 MHz
+ac dec 10 1e4 1e8
 let gin = mag(v(outp) - v(outn))
 alter @vsp[acmag] = 0
 alter @vsn[acmag] = 0
 alter @vdd[acmag] = 1
-ac lin 1 1e6 1e6
+ac dec 10 1e4 1e8
 let gvdd = mag(v(outp) - v(outn))
-let gain_in_db = db(ac1.gin)
-let gain_vdd_db = db(gvdd)
+let sweep_db = db(ac1.gin) - db(gvdd)
+let gain_in = db(ac1.gin)
+let gain_vdd = db(gvdd)
+meas ac gain_in_db find gain_in at=1e6
+meas ac gain_vdd_db find gain_vdd at=1e6
 let psrr_db = gain_in_db - gain_vdd_db
-print gain_in_db gain_vdd_db psrr_db
+print psrr_db
+set wr_singlescale
+wrdata psrr.txt sweep_db
 .endc
 .end
