@@ -71,6 +71,24 @@ def figures(log, names):
     return result
 
 
+def parameters(printed):
+    """The model's Parameters from the figures this bench prints, as a datasheet script reads them back."""
+    try:
+        dac = {key: (printed[f"dac_{key}_plus"], printed[f"dac_{key}_minus"], printed[f"dac_{key}_zero"])
+               for key in DACS}
+        thresholds = {q: (printed[f"offset_{q}_low"] - 0.5, printed[f"offset_{q}_high"] + 0.5) for q in "bt"}
+        params = errors.Parameters(
+            rc_scale=(printed["int1_rc_scale"], printed["int2_rc_scale"]),
+            leak=(printed["int1_leak"], printed["int2_leak"]), lag_ns=(printed["int1_lag_ns"], printed["int2_lag_ns"]),
+            dac=dac, thresholds=thresholds, dac_supply_per_v=printed["dac_supply_per_v"],
+            psrr1_db=printed["psrr1_db"], jitter_ps=printed["jitter_ps"],
+            noise_v_rthz=printed["noise_nv_rthz"] * 1e-9, ripple_mv=RIPPLE_MV, ripple_hz=RIPPLE_HZ)
+    except KeyError as missing:
+        raise BenchError(f"no figure {missing}") from None
+    errors.check(params)
+    return params
+
+
 def transfer(params, frequency, tau):
     """1/((s tau r + leak)(1 + s lag)), params = (r, leak, lag in ns)."""
     scale, leak, lag = params

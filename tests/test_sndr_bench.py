@@ -265,3 +265,37 @@ def test_read_steps_refuses_a_missing_or_garbled_file(tmp_path):
     (tmp_path / "steps_2").write_text("0 0 1\n1e-9 0.9 1\n")
     with pytest.raises(sndr.BenchError):
         sndr.read_steps(tmp_path / "steps_2")
+
+
+# parameters read back from the printed figures
+
+PRINTED = {"int1_rc_scale": 0.99, "int2_rc_scale": 1.04, "int1_leak": 1.2e-3, "int2_leak": 2.1e-3,
+           "int1_lag_ns": 0.57, "int2_lag_ns": 0.67, "dac_supply_per_v": -0.01, "psrr1_db": 72.0,
+           "jitter_ps": 0.5, "noise_nv_rthz": 157.0,
+           "offset_b_low": 0.03, "offset_b_high": -0.05, "offset_t_low": 0.08, "offset_t_high": -0.02}
+for _key, _levels in {"b1": (0.98, 0.97, 0.001), "t1": (0.99, 0.995, -0.002), "b2": (1.0, 1.01, 0.0),
+                      "t2": (1.02, 1.0, 0.003)}.items():
+    PRINTED.update(dict(zip((f"dac_{_key}_plus", f"dac_{_key}_minus", f"dac_{_key}_zero"), _levels)))
+
+
+def test_parameters_read_back_each_figure_in_its_place():
+    params = sndr.parameters(PRINTED)
+    assert params.rc_scale == (0.99, 1.04)
+    assert params.lag_ns == (0.57, 0.67)
+    assert params.dac["t1"] == (0.99, 0.995, -0.002)
+    assert params.thresholds["b"] == pytest.approx((-0.47, 0.45))
+    assert params.thresholds["t"] == pytest.approx((-0.42, 0.48))
+    assert params.noise_v_rthz == pytest.approx(157e-9)
+    assert params.ripple_mv == 30.0
+
+
+def test_parameters_fail_on_a_missing_figure():
+    printed = dict(PRINTED)
+    del printed["dac_b2_zero"]
+    with pytest.raises(sndr.BenchError):
+        sndr.parameters(printed)
+
+
+def test_parameters_fail_on_a_garbled_figure():
+    with pytest.raises(ValueError):
+        sndr.parameters(dict(PRINTED, int2_lag_ns=math.nan))
