@@ -5,8 +5,9 @@
 * 1.8 um2 a side for 2.5 mV sigma; gain about 5 into 20 kohm
 xm1 da inp pt vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm2 db inn pt vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* tail in weak inversion: about 0.2 V across it at ss_cold
-xm3 pt nb vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* tail in weak inversion: about 0.2 V across it at ss_cold; ten of the nb line diode's 8 um
+* fingers (quant), twice its five
+xm3 pt nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xr1 vdd da vss sky130_fd_pr__res_high_po_0p69 l=41.29
 xr2 vdd db vss sky130_fd_pr__res_high_po_0p69 l=41.29
 

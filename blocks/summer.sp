@@ -29,8 +29,9 @@ xrla1 rla_1 rla_2 vss sky130_fd_pr__res_high_po_0p69 l=5.952
 xrla2 rla_2 stp vss sky130_fd_pr__res_high_po_0p69 l=5.952
 * common gate: gm/ID 17 at 3.3 uA/um (gmid_nfet_tt.csv, L 0.15), 1/gm under 1/10 of the input resistors
 xca stp ga zn vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* node sink: rest current of the load, the inputs at 0.65 V and DAC Z; L 2 for matching, 0.2 V vdsat
-xna zn nb vss vss sky130_fd_pr__nfet_01v8 w=48.2 l=2 ad=14 as=14 pd=96.98 ps=96.98
+* node sink: rest current of the load, the inputs at 0.65 V and DAC Z; L 2 for matching, 0.2 V vdsat;
+* 24 of the nb line diode's 2 um fingers against its five, so that the drawn ratio is a count
+xna zn nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=24 mult=24 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * level shift up by one pfet Vsg, own n-well: 0.5 uA/um, 1.0 V at ss_cold (gmid_pfet_ss_cold.csv, L 0.15)
 xfa vss zn fa fa sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xia fa ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -67,7 +68,7 @@ xrlb0 vdd rlb_1 vss sky130_fd_pr__res_high_po_0p69 l=5.952
 xrlb1 rlb_1 rlb_2 vss sky130_fd_pr__res_high_po_0p69 l=5.952
 xrlb2 rlb_2 stn vss sky130_fd_pr__res_high_po_0p69 l=5.952
 xcb stn gb zp vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xnb zp nb vss vss sky130_fd_pr__nfet_01v8 w=48.2 l=2 ad=14 as=14 pd=96.98 ps=96.98
+xnb zp nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=24 mult=24 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfb vss zp fb fb sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xib fb ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xgb fb eb vss sky130_fd_pr__res_high_po_0p69 l=1
@@ -79,8 +80,9 @@ xqb gb hb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 xsb gb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkb gb vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* node sa: x2p in, sbp out; as zn without the x1 input (3.33 kohm units, 72 uA sink). With 10 kohm
-* units the drawn sB settled with a 4 ns time constant and B sampled it late.
+* node sa: x2p in, sbp out; as zn without the x1 input (3.33 kohm units, 72 uA sink: 18 of the
+* diode's fingers). With 10 kohm units the drawn sB settled with a 4 ns time constant and B
+* sampled it late.
 xrc20 x2p rc2_1 vss sky130_fd_pr__res_high_po_0p69 l=5.952
 xrc21 rc2_1 rc2_2 vss sky130_fd_pr__res_high_po_0p69 l=5.952
 xrc22 rc2_2 rc2_3 vss sky130_fd_pr__res_high_po_0p69 l=5.952
@@ -89,7 +91,7 @@ xrlc0 vdd rlc_1 vss sky130_fd_pr__res_high_po_0p69 l=5.952
 xrlc1 rlc_1 rlc_2 vss sky130_fd_pr__res_high_po_0p69 l=5.952
 xrlc2 rlc_2 sbp vss sky130_fd_pr__res_high_po_0p69 l=5.952
 xcc sbp gc sa vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xnc sa nb vss vss sky130_fd_pr__nfet_01v8 w=36.4 l=2 ad=10.6 as=10.6 pd=73.4 ps=73.4
+xnc sa nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=18 mult=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfc vss sa fc fc sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xic fc ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xgc fc ec vss sky130_fd_pr__res_high_po_0p69 l=1
@@ -110,7 +112,7 @@ xrld0 vdd rld_1 vss sky130_fd_pr__res_high_po_0p69 l=5.952
 xrld1 rld_1 rld_2 vss sky130_fd_pr__res_high_po_0p69 l=5.952
 xrld2 rld_2 sbn vss sky130_fd_pr__res_high_po_0p69 l=5.952
 xcd sbn gd sb vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xnd sb nb vss vss sky130_fd_pr__nfet_01v8 w=36.4 l=2 ad=10.6 as=10.6 pd=73.4 ps=73.4
+xnd sb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=18 mult=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfd vss sb fd fd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xid fd ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xgd fd ed vss sky130_fd_pr__res_high_po_0p69 l=1
@@ -123,10 +125,11 @@ xsd gd pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 xkd gd vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * bias: line diode, nfet line (20 uA each), 0.35 V reference as 10 uA into 35 kohm, and its
-* follower, shared by the four amplifiers
+* follower, shared by the four amplifiers. The nfet line's diode is five 2 um fingers, the node
+* sinks' finger (narrow fingers are weaker per um at L 2).
 xd0 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xd1 nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xd2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xd2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd3 vr ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * amplifier tails' line: 20 uA into a wide diode, weak inversion, so that the tails stay
 * saturated with 0.15 V across them at ff, 125 C (w 40 left them 21 mV there, w 80 46 mV)

@@ -56,20 +56,26 @@ First round
      - int1's units at 0.07% (about 1,500 um2 each), matched windows, unit swapping at zero codes, and a gate
        line brought up fast at wake-up.
      - dac_match (dac_channel_mismatch: sigma 0.088% over 10 samples against 0.07%, listed); dac (unit
-       currents, gate-line wake, met); sndr_model_mismatch (not built yet).
+       currents, gate-line wake, met); sndr_model_mismatch, the model on each sample's own DAC charges,
+       thresholds and PSRR from the sndr bench's block runs (unmet, listed); tests/test_errors.py (a
+       0.175% channel difference alone, against the plan's -70 dBFS).
    * - D7
      - The trim is set at 27 C, but res_high_po drifts +6.2% by 125 C, and no row judged the hot end.
      - High
      - Trim aimed at 0.984 of nominal, through 5-bit capacitor arrays with nfet switches in int1 and int2
        (block trimcap) found by the rcmon search; SNDR rows at both temperature ends.
-     - rcmon bench (rcmon_trim); integ at both temperature ends; sndr_model (not built yet).
+     - rcmon bench (rcmon_trim); integ at both temperature ends; sndr_model at both temperature ends of
+       every corner, the integrators' R*C fitted in place at the searched code (unmet, listed);
+       sndr_rc_tracking (int2's R*C over int1's).
    * - D8
      - Supply ripple moves the DAC charge through the unit current and the window width.
      - High
      - Cascoded units with the gate line referenced to vdd; windows from same-polarity edges through
        matched cells; a supply-sensitivity block run feeds the model.
      - clkgen_window_supply (met); dac_supply_sensitivity and dac_charge_supply (unmet, listed with their
-       attempts); the gate line now rides vdd, the units themselves carry the rest.
+       attempts); the gate line now rides vdd, the units themselves carry the rest. The sndr bench
+       measures every DAC's charge per volt at the corner and the model takes it with 30 mV of 1 MHz
+       ripple (term_ripple_dac_dbfs).
    * - D9
      - About 1,100 MOSFETs over 6 us make the loop run too long for CI.
      - Medium
@@ -124,13 +130,15 @@ Second round
      - High
      - The sequencer is held in asynchronous reset while pd is high or bias-ready is low, and counts 24
        periods of reset hold after that.
-     - wake_ramp bench.
+     - wake_ramp bench; seq bench (seq_bench, seq_reset: the RTL against a reference model, starts as
+       from a supply ramp, and no unknown output from time zero in Icarus).
    * - R4
      - The co-simulated sequencer draws no supply current, so the power-down row leaves out its leakage.
      - Medium
-     - Not built yet: the routed sequencer's transistor netlist comes with the flow, and its power-down
-       current is then added to pd_ua.
-     - Listed as open (sequencer_leakage).
+     - The routed sequencer (rtl/wake_seq_routed.v, which `make flow` rebuilds and sign-off compares) is
+       simulated on the kit's cell transistors in power-down, with seqclk held low as clkgen holds it,
+       and its supply current is added to pd_ua (benches/seq_leak.py; 0.13 uA at ff, 1.98 V, 125 C).
+     - loop (pd_ua, pd_sequencer_ua at ff_hot).
 
 Third round: the first transistor cut
 --------------------------------------
@@ -189,7 +197,8 @@ Third round: the first transistor cut
        0.34%.
      - High
      - Complementary selects from dacdec through identical drivers.
-     - dac_charge: dac_level_error and dac_swap_zero_error miss at every corner (listed).
+     - dac_charge: dac_level_error and dac_swap_zero_error miss at every corner (listed); the sndr bench
+       gives the model each DAC's +1, -1 and zero charges (term_dac_levels_dbfs).
    * - T7
      - The dac bench took ideal currents and its own vddl.
      - Medium
@@ -219,7 +228,8 @@ Third round: the first transistor cut
      - High
      - Current sinks at the virtual grounds, the op-amp's second stage doubled.
      - integ: both integrators' rows at every corner and both temperature ends; int2_gain_error_100khz
-       misses at ff_hot, 125 C (14.0% against 12%; listed with its attempts).
+       misses at ff_hot, 125 C (14.0% against 12%; listed with its attempts). The sndr bench fits each
+       integrator's leak and lag in place and the model takes them (term_integrators_dbfs).
    * - T12
      - The loop ran with 0.1 ns steps and 0.8 us of headroom.
      - Medium

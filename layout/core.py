@@ -817,7 +817,7 @@ def quant_block(subs, cmp):
     guard ring around it all. Inputs at the bottom, held codes and clocks at the top."""
     p = Parts(flatten(subs, "quant"))
     sinks = Block("qsinks", {"gp1": "b", "gn0": "b", "nb": "b", "nbc": "b", "vss": "b"},
-                  [Row("n", [p.m("xi1c"), p.m("xi1"), p.m("xi4"), p.m("xi4c")])],
+                  [Row("n", [p.m("xi1c"), p.m("xi1", 8), p.m("xi4", 8), p.m("xi4c")])],
                   [["gp1", "si1", "gn0", "si4", "nb", "nbc", "vss"], []])
     c1 = cmp.item(inst_map(subs, "quant", "xc1", ("da", "db")), mirror=True)
     c0 = cmp.item(inst_map(subs, "quant", "xc0", ("da", "db")))
@@ -918,10 +918,14 @@ def summer_block(subs):
     cc, cd = p.m("xcc", 4, pieces=2), p.m("xcd", 4, pieces=2)
     na, nb_ = p.m("xna", 10, pieces=2), p.m("xnb", 10, pieces=2)
     nc, nd = p.m("xnc", 10, pieces=2), p.m("xnd", 10, pieces=2)
+    # The node sinks (2 um fingers, counted against the nb diode's) sit at the row's right end;
+    # the 55 um that they took as wide fingers stay empty, so that the amplifiers keep their
+    # places and their nodes g, h and t the wiring that the compensation was sized on.
     n1 = [cc[0], cd[0], cd[1], cc[1], ca[0], cb[0], cb[1], ca[1],
-          na[0], nb_[0], nb_[1], na[1], nc[0], nd[0], nd[1], nc[1]] + \
+          Item("gap", 55.0, 0.0, 1.0, [], lambda geo, ox, oy: None)] + \
         [p.m(n, 5) for n in ("xaa", "xba", "xab", "xbb", "xac", "xbc", "xad", "xbd",
-                             "xsa", "xsb", "xsc", "xsd", "xl1", "xs2", "xs3")]
+                             "xsa", "xsb", "xsc", "xsd", "xl1", "xs2", "xs3")] + \
+        [na[0], nb_[0], nb_[1], na[1], nc[0], nd[0], nd[1], nc[1]]
     n2 = [p.m(n, 20) for n in ("xua", "xub", "xuc", "xud", "xd5", "xd2")]
     p0 = [p.m(n, 10, body="vdd") for n in ("xia", "xib", "xic", "xid", "xir", "xpa", "xqa",
                                            "xpb", "xqb", "xpc", "xqc", "xpd", "xqd", "xd0",

@@ -138,6 +138,36 @@ the gate line. Steering widths at ss_cold: 1.3 um 5.55% and 4.9%, 4 um 1.48% and
 0.41% (kept), 30 um 0.94% and 0.82%. The charge per volt, dac_charge_supply, reads 4.07 / 17.7 / 2.91 %/V
 against 1 %/V, from the same switching transients (the window widths do not move).
 
+**dac_charge cut its windows from rstb and read window 0 (bench fault, mended).** The deck placed window k
+of B on clk edges n0+4k+1 to n0+4k+3 with n0 from rstb's rise, but the count's first edge after wake-up is
+not fixed by rstb. At ss_cold the run at 1.62 V counted from one edge later than rstb gave (window 2
+opened at 70.44 ns) and the run at 1.66 V did not (64.14 ns), so the charge per volt compared periods cut
+6.25 ns apart; in mismatch sample 2 at tt the periods missed the windows altogether (level error 47.7%,
+swapped zero 31.6%). Window 0 also held the units' start from the operating point: at tt its swapped zero
+carried 154.30 fC against 154.16 fC in window 4's of the same circuit, which hid a -0.11 fC swapped-zero
+error behind +0.02 fC. The deck now finds window 2 from unit a's select after the -1 code, checks the +1
+window and the swapped zero against that grid and counts the select edges in the read periods
+(window_faults; the charge figures are not printed unless it is 0), reads windows 1 to 4 (+1, -1 and two
+zeros), prints the gate line's drift over them (vgi_drift_mv) and holds vddl low in power-down with a
+bench nfet. `signoff sim` at one corner each, before and after: level error 0.099 and 0.139% (tt), 0.850
+and 0.203% (ss_cold), 0.334 and 0.336% (ff_hot); swapped zero 0.035 and 0.154%, 0.420 and 0.046%, 0.314
+and 0.298%; charge per volt 6.79 and 4.13, 17.8 and 3.31, 2.92 and 2.84 %/V; window width per volt 102.9
+and 102.0, 67.9 and 160.5, 53.7 and 54.3 ps/V; vgi drift 0.003, 0.032 and 0.010 mV. All three DAC rows
+still miss; clkgen_window_supply now misses at ss_cold, where window 2's unit-a width moves 6.5 ps with
+the 40 mV step against 1.8 ps in windows 1, 3 and 4: not traced yet. The same windows read at 1.06 us
+instead of 60 ns give 0.150% and 0.147% at tt (0.168% and 0.146% without the hold), so a 160 ns read
+carries up to about 0.03% of settling in the level error.
+
+**Open: vddl floats up in power-down.** clkgen's header leaks vddl up while pd is high: 0.171 V at tt,
+27 C, 1.253 V at tt, 125 C and 0.071 V at ff_hot with dac_charge's loads (clkgen, two dacdec, the kit hold
+latches, eight units). Released alone, with dacbias's line loop running, the units' drivers waking from
+1.25 V pull vgi from 0.436 V to 0.330 V within 40 ns, and it still swings between 0.311 V (100 ns) and
+0.331 V (159 ns): 11.5 mV of drift over the read periods, a level error of 20.8% and 259 %/V. In the macro
+dacbias leaves power-down on the same pd with vgi at vdd; the dac bench with clkgen on pd (vddl 0.21 V in
+power-down there, selects tied to vddl) gives wake_1pct_us 1.0426 against 1.0430 with clkgen awake, at tt,
+125 C. Neither dac_wake (clkgen awake throughout) nor the loop bench's wake_us (the sequencer's count)
+would show it.
+
 **The kit's pw2nd diode stalled the loop.** The whole loop stopped at wake-up with "Timestep too small" on a
 DAC stack node (0.49 us at ff_hot, 0.62 us at ss_cold, 0.75 us at tt). The stacks' clamps were
 sky130_fd_pr__diode_pw2nd_05v5, and ngspice-45 cannot step that diode through 0.1 V forward (its sidewall
@@ -249,12 +279,28 @@ fF); less left the -40 C ringing, more left sT under-settled at ss_cold, 125 C. 
 ss_cold. The margin to the row is thin (0.4 % at tt, -40 C); shorter amplifier nodes in the summer's layout
 are the lasting fix.
 
-**Open: other mirrors split unlike their references.** The same split applies wherever the layout's
-fingers differ between a diode and its copies. The quantizers' threshold sinks (3.85 um fingers) against
-their diode (10 um fingers) mirror 8.2 % weaker than the schematic's single 15.39 and 40 um devices at l 4,
-and the summer's sinks 1.4 to 1.7 % (an operating point by hand at tt, one device pair each), which would
-set the drawn thresholds about 8 % low. Not measured on the extracted core yet (signoff/pending,
-drawn_mirrors).
+**Mirrors split unlike their references.** As with DAC Z, the layout's fingers differed between a diode
+and its copies: the quantizers' threshold sinks (15.39 um at l 4) were drawn as 3.85 um fingers against
+their nb diode's 10 um ones, and the summer's node sinks (48.2 and 36.4 um at l 2) as 8.03 and 9.1 um
+fingers against one 10 um diode. LVS matched, since the widths add up; at l 4 the narrow nfet fingers are
+weaker per um. The bench core_thresholds (signoff/core.toml) bisects each drawn comparator's flip level
+on the extracted core. Before: T's thresholds +66.4 and -70.4 mV at tt, +63.0 and -65.3 mV at ss_cold,
++68.3 and -75.7 mV at ff_hot (B's within 0.2 mV), the largest error 8.6, 12.0 and 6.7 mV against
+core_threshold_error's 7.5; the thresholds' I*R was 68.3 mV at tt against the schematic's 74.4. Fix: the
+nb diode is five 8 um fingers, the threshold sinks two (8 uA, so R is 9.66 kohm, l 19.39) and the
+preamplifier tails ten; the summer's diode is five 2 um fingers and its node sinks 24 and 18, at the right
+end of its first row, with the 55 um that they took left empty, so that the amplifiers keep their wiring.
+After: +72.9 and -77.1 mV at tt, +73.2 and -75.6 mV at ss_cold, +71.4 and -79.0 mV at ff_hot, the largest
+error 2.2, 1.8 and 4.1 mV, the span between them 150.0, 148.8 and 150.4 mV (136.7, 128.4 and 144.0
+before). What is left is common to all four comparators: the drawn comparator flips at -1 to -4 mV of its
+own input (-2 mV at tt, 0 on the schematic); not traced yet. Critical path extracted at most 4.83 ns
+(ss_cold, 125 C), core_z_per_code 0.2897 to 0.3015 V. The counted ratios give the schematic's node sinks
+1.4 to 2 % less current than the single wide devices did (the drawn ones already ran at that), so the
+summer outputs sit 9.5 mV (tt) to 18 mV (ss_cold) higher on the schematic, and summer_hd3_st fell from
+60.6 to 53.9 dB at ss_cold, -40 C (row 50 dB); it follows the sink current: the old summer with its zn
+and zp sinks 2 % narrower read 55.0 dB there. Counts of 30 and 22 against a six-finger diode (1.67 um
+fingers) gave 63.3 dB and an output level of 1.079 V there (row 1.05 V), by hand. The extracted summer
+outputs still sit 13 mV (sT) and 9 mV (sB) above the schematic's at tt (30 and 22 mV before); not traced.
 
 The extracted critical path, through these steps at ss_cold, 125 C: 5.08, 4.89, 5.51 (measured at T's
 preamplifier inputs from here on, as the architecture defines the path), 5.33, 5.15, 5.12, 5.07, 4.84 and
@@ -299,3 +345,23 @@ a comparator edge: the sine guide does not hold the step in the whole loop as it
 (int1's 1.4 to 2.2%), with int2's DAC share at 93% just after valid and 96% at the end: int2's DAC path,
 not the replay, is what the residual shows. These figures are from a hand run, not from CI.
 
+
+## The loop's errors in the model
+
+**Open: the model on the block runs misses 54 dB at the hot end and in a mismatch sample.** The sndr
+bench's first runs by hand (2026-12-22, `signoff sim signoff/goava.toml sndr`) gave 55.30 dB at tt, 27 C,
+56.26 and 52.99 dB at tt, -40 and 125 C, 53.89 and 52.46 dB at ss_cold's two ends, 56.06 and 54.08 dB at
+ff_hot's, and 54.09 and 52.55 dB in the first two mismatch samples at tt. Three terms take it there. The
+integrators' R*C at the code that rcmon's search picks sits above the aim of 0.984: at 27 C int1 reads
+0.998 and int2 1.016 at tt, and int2 reaches 1.124 at ss_cold, 125 C, where with its 1.1 ns of lag the
+integrator term is -55.9 dBFS against the quantization noise's -60.4. The .noise estimate of the input
+noise is 132 to 195 nV/rtHz (-62 to -65.5 dBFS) against the 89 that the plan's -69 dBFS implies; at 1 MHz
+int1's common-mode sinks come first, then the DAC units, then R_in and the op-amp. In sample 2 int1's B
+and T DACs differ by 0.6%, which folds the noise near fs/2 to -60 dBFS. No design attempt has been made
+on these yet.
+
+**The plan's channel-mismatch figure is 3.8 dB pessimistic.** The plan took the loop's noise near fs/2 as
+white; the model's own output holds 3.2 dB less there, so a 0.175% difference between int1's B and T DACs
+folds to -73.8 dBFS in the model, not -70 (tests/test_errors.py keeps the plan's figure as an expected
+failure). Likewise the op-amps' lag costs 1.1 dB with A0 at 50 dB, against the plan's 0.5: the loop's
+coefficients do not compensate the op-amps' delay.
