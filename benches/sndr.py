@@ -43,6 +43,7 @@ STEP_LIMIT = 10.2e-12    # longest step within GUIDE_SPAN of a comparator clock'
 GUIDE_SPAN = 0.3e-9
 RIPPLE_MV = 30.0
 RIPPLE_HZ = 1e6
+RECORD = 2 ** 16
 
 
 class BenchError(RuntimeError):
@@ -312,8 +313,9 @@ def main():
         dac=levels, thresholds=thresholds, dac_supply_per_v=supply, psrr1_db=integ["psrr1_db"],
         jitter_ps=jitter, noise_v_rthz=integ["noise_nv_rthz"] * 1e-9, ripple_mv=RIPPLE_MV, ripple_hz=RIPPLE_HZ)
     try:
-        sndr = errors.sndr_db(params)
-        terms = errors.terms_dbfs(params)
+        # 65,536 samples: at 16,384 the jitter term spreads 0.5 dB from seed to seed
+        sndr = errors.sndr_db(params, length=RECORD)
+        terms = errors.terms_dbfs(params, length=RECORD)
     except (ValueError, ArithmeticError) as error:
         sys.exit(f"sndr bench model: {error}")
     lap("model")

@@ -9,8 +9,10 @@ data clock and a data-valid flag. This is the first transistor-level cut: every 
 whole modulator converts on transistors at three corners of process, supply and temperature, with fixed-seed
 mismatch where matching matters. The integrators carry a 5-bit capacitor trim that a system finds through a
 replica R*C read in a test mode, and the core (both quantizers with their hold latches, DAC Z and the
-summer) is drawn, checked in DRC and LVS and simulated extracted. The sndr bench, the sequencer's own bench
-and flow, and quantizer dither come next (signoff/pending lists them).
+summer) is drawn, checked in DRC and LVS and simulated extracted. A Python model of the loop's errors takes
+each corner's block runs (the sndr bench) and gives the SNDR rows, and the wake-up sequencer has its own
+self-checking bench, reset test and stock OpenROAD flow. What is not met yet, quantizer dither among it,
+stands in signoff/pending.
 
 ## Block diagram
 
@@ -209,8 +211,9 @@ configuration in signoff/ (signoff/core.toml for the drawn core, signoff/goava.t
 and only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 the list of open items, signoff/pending. It also needs ngspice 45 with XSPICE and its d_cosim bridge to
 Icarus Verilog, Icarus Verilog 13, Yosys with read_slang, Magic, Netgen and KLayout (which signoff runs
-for DRC, LVS and extraction), the SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy,
-matplotlib, pytest and gdstk (requirements.txt; .ci/run installs them into build/venv).
+for DRC, LVS and extraction), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the sequencer's stock
+flow on sky130hd), the SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib, pytest and
+gdstk (requirements.txt; .ci/run installs them into build/venv).
 
 ## Commands
 
@@ -224,10 +227,15 @@ The tests of the measurement code:
 
 `make model` prints the loop's coefficients, components and ideal SQNR; `make tables` regenerates the
 gm/ID and delay tables in sizing/; `make layout` writes the core's GDS to build/layout/core.gds; `make
-critpath`, `make psrr`, `make stability` and `make startup` run the other benches at typical
-(`CORNER=ss_cold` for another corner); `make signoff` runs the whole sign-off of both configurations, as CI
-does with `bash .ci/run`. The crossed corners of doc/crossed-corners.md run by hand with `signoff sim
-benches/crossed.toml BENCH --corner NAME`.
+flow` takes the sequencer through the stock flow into build/flow (its routed netlist must equal
+rtl/wake_seq_routed.v, which sign-off checks); `make critpath`, `make psrr`, `make stability` and `make
+startup` run the other benches at typical (`CORNER=ss_cold` for another corner); `signoff sim
+signoff/goava.toml sndr --corner tt` runs the block runs and the model's SNDR; `make signoff` runs the
+whole sign-off of both configurations, as CI does with `bash .ci/run`. The crossed corners of
+doc/crossed-corners.md run by hand with `signoff sim benches/crossed.toml BENCH --corner NAME`. `make
+record` runs the loop on a -3 dBFS tone for 2,048 samples, hours at one thread, outside CI
+(doc/long-record.md). `python3 doc/plots.py BUILD/signoff/goava/spec LABEL` remakes the datasheet's plots
+from a sign-off run, and `python3 doc/error_budget.py` the error-budget table.
 
 ## CI time
 
@@ -273,6 +281,8 @@ loop_time). wake_ramp, cmp and summer come next.
 
 blocks/ holds one subcircuit a file, with blocks/README.md for the ports, levels and coefficients they
 share; benches/ the ngspice decks and command benches; sizing/ the gm/ID and delay tables with their
-generators; model/ the loop derivation and simulator; goava/ the measurement code; rtl/ the sequencer;
-signoff/ the configuration, the locked limits and the open items; tests/ the tests and their cases; doc/
-the datasheet, the plots, the design notes and the review table.
+generators; model/ the loop derivation, the simulator and the model of the loop's errors; goava/ the
+measurement code; rtl/ the sequencer and its routed netlist; tb/ the sequencer's bench and reset test; flow/
+its stock OpenROAD flow; signoff/ the configurations, the locked limits and the open items; tests/ the
+tests, their cases and the planted faults; doc/ the datasheet, the plots, the design notes and the review
+table.
