@@ -1,16 +1,26 @@
 * dac_charge: each integrator unit's charge per RZ window through clkgen, dacdec and dac_cell, the
 * unit joining and the unit leaving outp, at vdd and at vdd stepped 2.5% toward the middle of the
 * specification's range (up from 1.62 V and 1.8 V, down from 1.98 V), so that both runs stay inside it
-* Lines from the bias block, vddl from clkgen's header, units into virtual grounds at 0.35 V. Codes
-* come through kit latches on hb and ht; B and T run the same sequence, one window a period:
-* 0, +1, -1, 0 (the zeros of opposite swap state). clkgen leaves power-down at 2.35 ns; its count
-* starts at clk edge n0 (1 to 3), found from rstb, and window k of B spans edges n0+4k+1 to n0+4k+3 (T one
-* edge later). A window's charge is the unit's outp charge over the period around it.
+* Lines from the bias block, vddl from clkgen's header, units into virtual grounds at 0.35 V. Codes come
+* through kit latches on hb and ht; B and T run the same sequence, one window a period: 0, +1, -1, 0, 0
+* (the last two zeros of opposite swap state). clkgen leaves power-down at 2.35 ns. The windows are found
+* from the selects, not from rstb (the count's first edge after wake-up differs by a clk edge between
+* runs: ss_cold, mismatch samples): the first fall of unit a's select after the -1 code reaches the hold
+* latches opens window 2, and each period starts 3.125 ns before its window opens. The +1 window, the
+* swapped zero and the count of select edges in the read periods are checked against that grid; if any is
+* off, the charge figures are not printed. Windows 1 to 4 are read: window 0 holds the units' start from
+* the operating point. A window's charge is the unit's outp charge over the period around it. The gate
+* line's drift over the read periods is printed (vgi_drift_mv).
 vdd vdd 0 {vdd}
 vpdl pdls 0 0
 rpdl pdls pdl 1k
 vpd pds 0 pwl(0 {vdd} 2.3n {vdd} 2.4n 0)
 rpd pds pd 1k
+* vddl held low in power-down by a bench nfet. Left floating, the header's leakage lifts vddl to 1.25 V
+* at tt, 125 C, and the units' drivers waking from there pull vgi down by 100 mV, which the line loop
+* (awake here throughout, on pdl) takes microseconds to restore: 11.5 mV of drift over the read
+* periods. In the macro dacbias leaves power-down with clkgen, from vgi at vdd (design notes).
+xvl vddl pds 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vvref vrs 0 1.0
 rvref vrs vref 1k
 cvref vref 0 10p
@@ -35,7 +45,7 @@ cck ckb 0 60f
 cckt ckt 0 60f
 
 * codes: B's data change at 29.2 ns + 25 ns k, T's at 35.4 ns + 25 ns k, clear of every latch
-* window for n0 from 1 to 3
+* window for a count that starts at clk edge 1 to 3
 vqb1 db1 0 pwl(0 0 29.2n 0 29.3n {vdd} 54.2n {vdd} 54.3n 0)
 vqb0 db0 0 pwl(0 {vdd} 54.2n {vdd} 54.3n 0 79.2n 0 79.3n {vdd})
 vqt1 dt1 0 pwl(0 0 35.4n 0 35.5n {vdd} 60.4n {vdd} 60.5n 0)
@@ -76,7 +86,8 @@ cw8 sbnt 0 10f
 .options method=gear
 .control
 set num_threads=1
-save v(vdd) rstb sab sanb sbt sbnt i(vb1a) i(vb1b) i(vt1a) i(vt1b) i(vb2a) i(vb2b) i(vt2a) i(vt2b)
+save v(vdd) v(vgi) rstb sab sanb sbb sat sbt sbnt
+save i(vb1a) i(vb1b) i(vt1a) i(vt1b) i(vb2a) i(vb2b) i(vt2a) i(vt2b)
 op
 let supply = v(vdd)
 set vnom = "$&supply"
@@ -86,6 +97,9 @@ let leave = vector(8)
 let swap = vector(8)
 let wid = vector(4)
 let edges = vector(2)
+let slip = vector(2)
+let drift = vector(2)
+let faults = 0
 let sgn = 1 - 2 * ($vnom gt 1.85)
 compose scale values 1 1
 let scale[1] = 1 + 0.025 * sgn
@@ -96,17 +110,60 @@ dowhile $run < 2
   set vrun = "$&vrun"
   alterparam vdd = $vrun
   reset
-  tran 20p 130n 0 200p
+  tran 20p 160n 0 200p
   let th = $vrun / 2
+  * window 2 (-1) of B and of T from unit a's select; period k of B starts at tb + 25 ns k
+  meas tran t_b when v(sab)=$&th fall=1 from=54.3n
+  meas tran t_t when v(sat)=$&th fall=1 from=60.5n
+  let tb = t_b - 53.125n
+  let tt = t_t - 53.125n
+  * clk edges before the count starts, from the selects and as rstb would place them
   meas tran t_rst when v(rstb)=$&th rise=1
-  let n0 = floor((t_rst - 1.05n) / 6.25n) + 1
+  let n0 = floor((t_b - 1.05n) / 6.25n) - 9
   let const.edges[$run] = n0
-  let tb = 1.05n + (n0 + 0.5) * 6.25n
-  let tt = tb + 6.25n
-  * outp charge of each unit over the period around windows 0 (zero) to 3 (zero)
-  let k = 0
-  let kmax = 4
-  dowhile k < kmax
+  let const.slip[$run] = n0 - (floor((t_rst - 1.05n) / 6.25n) + 1)
+  * select edges in periods 1 to 4: two falls of unit a's select (-1 and the swapped zero) and two
+  * rises of unit b's (+1 and the swapped zero), for B and for T
+  let n = length(time)
+  let m = n - 2
+  let t1 = time[1,n-1]
+  let inb = (t1 gt (tb + 25n)) & (t1 lt (tb + 125n))
+  let int = (t1 gt (tt + 25n)) & (t1 lt (tt + 125n))
+  let x = v(sab) gt th
+  let c = floor(mean(((x[0,m] - x[1,n-1]) gt 0.5) * inb) * (n - 1) + 0.5)
+  let const.faults = const.faults + abs(c - 2)
+  let x = v(sbb) gt th
+  let c = floor(mean(((x[1,n-1] - x[0,m]) gt 0.5) * inb) * (n - 1) + 0.5)
+  let const.faults = const.faults + abs(c - 2)
+  let x = v(sat) gt th
+  let c = floor(mean(((x[0,m] - x[1,n-1]) gt 0.5) * int) * (n - 1) + 0.5)
+  let const.faults = const.faults + abs(c - 2)
+  let x = v(sbt) gt th
+  let c = floor(mean(((x[1,n-1] - x[0,m]) gt 0.5) * int) * (n - 1) + 0.5)
+  let const.faults = const.faults + abs(c - 2)
+  * the +1 window one period before the -1 window, and the swapped zero one or two periods after
+  let f = tb + 25n
+  meas tran p_b when v(sbb)=$&th rise=1 from=$&f
+  let f = tt + 25n
+  meas tran p_t when v(sbt)=$&th rise=1 from=$&f
+  let f = t_b + 3.125n
+  meas tran s_b when v(sab)=$&th fall=1 from=$&f
+  let f = t_t + 3.125n
+  meas tran s_t when v(sat)=$&th fall=1 from=$&f
+  let off = abs(p_b - t_b + 25n) gt 1n
+  let off = off + (abs(p_t - t_t + 25n) gt 1n)
+  let off = off + (abs(s_b - t_b - 25n) gt 1n) * (abs(s_b - t_b - 50n) gt 1n)
+  let off = off + (abs(s_t - t_t - 25n) gt 1n) * (abs(s_t - t_t - 50n) gt 1n)
+  let const.faults = const.faults + off
+  * gate line over the read periods
+  let f = tb + 25n
+  let e = tt + 125n
+  meas tran vg0 find v(vgi) at=$&f
+  meas tran vg1 find v(vgi) at=$&e
+  let const.drift[$run] = (vg1 - vg0) / 1m
+  * outp charge of each unit over the periods around windows 1 (+1) to 4 (zeros)
+  let k = 1
+  dowhile k < 5
     let b0 = tb + k * 25n
     let b1 = b0 + 25n
     let c0 = tt + k * 25n
@@ -128,9 +185,6 @@ dowhile $run < 2
     let q[5] = qt1b
     let q[6] = qt2a
     let q[7] = qt2b
-    if k = 0
-      let qz = q
-    end
     if k = 1
       let qp = q
     end
@@ -138,14 +192,17 @@ dowhile $run < 2
       let qm = q
     end
     if k = 3
+      let qz = q
+    end
+    if k = 4
       let qs = q
     end
     let k = k + 1
   end
   * per DAC (int1 B, int2 B, int1 T, int2 T): unit b joins on +1, unit a leaves on -1, both swap.
-  * Windows 0 and 3 are zero codes of opposite swap state; which one is unswapped depends on how many
-  * zero windows the swap flop saw after reset, so it is read from the charges: unswapped, unit a
-  * holds outp through the window.
+  * Windows 3 and 4 are zeros of opposite swap state; which one is unswapped depends on how many zero
+  * windows the swap flop saw after reset, so it is read from the charges: unswapped, unit a holds
+  * outp through the window.
   let d = 0
   dowhile d < 4
     let a = 2 * d
@@ -203,6 +260,8 @@ dowhile d < 4
   let d = d + 1
 end
 let n0 = edges[0]
+let sl = max(abs(slip[0]), abs(slip[1]))
+let dr = max(abs(drift[0]), abs(drift[1]))
 let jn = j[0]
 let ln = l[0]
 let wa = wid[0]
@@ -213,17 +272,22 @@ let sb = abs(wid[3] - wid[1]) / dv
 let vstep = $vnom * scale[1]
 echo "vdd_step_v = $&vstep"
 echo "wake_edges = $&n0"
-echo "int1_b_join_fc = $&jn"
-echo "int1_b_leave_fc = $&ln"
-echo "level_err_pct = $&level"
-echo "swap_zero_err_pct = $&swz"
-echo "charge_pct_per_v = $&ppv"
-echo "unit_a_width_ps = $&wa"
-echo "unit_b_width_ps = $&wb"
-echo "win_diff_ps = $&wdiff"
-echo "unit_a_ps_per_v = $&sa"
-echo "unit_b_ps_per_v = $&sb"
-let sab = max(sa, sb)
-echo "unit_ps_per_v = $&sab"
+echo "rstb_slip_edges = $&sl"
+echo "window_faults = $&faults"
+echo "vgi_drift_mv = $&dr"
+if faults = 0
+  echo "int1_b_join_fc = $&jn"
+  echo "int1_b_leave_fc = $&ln"
+  echo "level_err_pct = $&level"
+  echo "swap_zero_err_pct = $&swz"
+  echo "charge_pct_per_v = $&ppv"
+  echo "unit_a_width_ps = $&wa"
+  echo "unit_b_width_ps = $&wb"
+  echo "win_diff_ps = $&wdiff"
+  echo "unit_a_ps_per_v = $&sa"
+  echo "unit_b_ps_per_v = $&sb"
+  let sab = max(sa, sb)
+  echo "unit_ps_per_v = $&sab"
+end
 .endc
 .end

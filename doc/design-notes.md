@@ -154,9 +154,19 @@ and 0.203% (ss_cold), 0.334 and 0.336% (ff_hot); swapped zero 0.035 and 0.154%, 
 and 0.298%; charge per volt 6.79 and 4.13, 17.8 and 3.31, 2.92 and 2.84 %/V; window width per volt 102.9
 and 102.0, 67.9 and 160.5, 53.7 and 54.3 ps/V; vgi drift 0.003, 0.032 and 0.010 mV. All three DAC rows
 still miss; clkgen_window_supply now misses at ss_cold, where window 2's unit-a width moves 6.5 ps with
-the 40 mV step against 1.8 ps in windows 1, 3 and 4: not traced yet. The same windows read at 1.06 us
-instead of 60 ns give 0.150% and 0.147% at tt (0.168% and 0.146% without the hold), so a 160 ns read
-carries up to about 0.03% of settling in the level error.
+the 40 mV step against 1.8 ps in windows 1, 3 and 4; with the codes one clk period later it reads 81.7
+ps/V (next note). The same windows read at 1.06 us instead of 60 ns give 0.150% and 0.147% at tt (0.168%
+and 0.146% without the hold), so a 160 ns read carries up to about 0.03% of settling in the level error.
+
+**Open: dac_charge's figures follow where its code edges fall.** The codes are ideal sources stepping at
+fixed times, so the count's start also moves them against the windows. At ss_cold, the same codes 6.25 ns
+later read a level error of 0.241% against 0.203%, 4.91 against 3.31 %/V and 81.7 against 160.5 ps/V
+(swapped zero 0.046% both). Launched instead from kit flops on ckb and ckt, as the comparators launch
+them, the codes read 0.260 / 0.308 / 0.352% (tt / ss_cold / ff_hot), swapped zero 0.191 / 0.046 / 0.333%,
+0.36 / 4.56 / 0.89 %/V and 2.9 / 30.9 / 47.9 ps/V, but the data edges into those flops still move the
+figures (ss_cold, 6.25 ns later: 0.199%, 9.68 %/V, 72.3 ps/V), so the deck keeps the latches' own inputs.
+Against limits of 0.034% and 0.011% the bench needs a code source that switches only at a fixed phase of
+the count; not built yet.
 
 **Open: vddl floats up in power-down.** clkgen's header leaks vddl up while pd is high: 0.171 V at tt,
 27 C, 1.253 V at tt, 125 C and 0.071 V at ff_hot with dac_charge's loads (clkgen, two dacdec, the kit hold
