@@ -60,7 +60,7 @@ xra rb rc 0 sky130_fd_pr__res_high_po_0p69 l=82.62
 vrc rc 0 0
 xrk ra rd 0 sky130_fd_pr__res_high_po_0p69 l=83.81
 vrd rd 0 0
-xc1 ra re 0 t4 t0 t0 t0 t0 t0 t4 t4 t4 t4 trimcap fixed=14.07 unit=2.474 sw=0.3
+xc1 ra re 0 t4 t0 t0 t0 t0 t0 t4 t4 t4 t4 trimcap fixed=6.795 fixed_l=29.455 unit=1.135 unit_l=5.32 sw=0.3
 vre re 0 0
 xc2 ra rf 0 t4 t0 t0 t0 t0 t0 t4 t4 t4 t4 trimcap fixed=11.10 unit=1.93 sw=0.1875
 vrf rf 0 0

@@ -4,7 +4,8 @@ pd is high for the first 0.3 us with clk running (power-down current), then fall
 time after valid rises (the 320 samples and two periods), with a 0.25 FS DC input throughout. The mean of
 256 pin samples after the first 64 that follow valid is compared with the model's mean for the same input,
 from the same release of int_rst, at the corner's R*C (replicas of the kit's resistor and capacitor read
-at the corner against typical, times the rc_trim code's share). The code comes from the rcmon search at
+at the corner against typical, times the rc_trim code's share and the op-amps' in-place factor). The code
+comes from the rcmon search at
 27 C (goava/trim.py), as a system trimmed at test runs (rc_trim_searched = 1). Every comparator decision
 is read at its own clock edge, pin samples are mapped to decisions by those edges, and the model's loop
 filter is replayed on the run's own codes.
@@ -74,6 +75,7 @@ import numpy as np  # noqa: E402
 
 from goava.codes import after_valid, first_valid, read_record, sample  # noqa: E402
 from goava.records import RecordError, read_columns, rising_time  # noqa: E402
+from goava.trim import IN_PLACE  # noqa: E402
 from goava.replay import (INTERNAL, block_weights, code_disagreements, dac_shares, decision_errors,  # noqa: E402
                           pin_samples, read_decisions, replay, select_errors)
 from model.derive import SUMMER_V, TRIM_FIXED, TRIM_STEP, TS, derive  # noqa: E402
@@ -91,7 +93,7 @@ SKIP, COUNT, FIRST = 64, 256, 64
 # samples after valid, then two periods for the launch and the last read
 AFTER_VALID = (SKIP + COUNT) / 2 * 25e-9 + 60e-9
 LONGEST = 4e-6           # pd release to valid beyond this is a failed wake-up
-TRIM_CODE = 15           # R*C nearest 0.984 of nominal at tt, where no rcmon search exists
+TRIM_CODE = 14           # R*C nearest 0.984 of nominal at tt, where no rcmon search exists
 DECISION_BAND = 7.5e-3
 MISMATCH_BAND = 30e-3
 CODE_BAND = 0.15
@@ -325,12 +327,12 @@ def deck(header, netlist, vdd, code, after_valid=AFTER_VALID, options=""):
 
 
 RC_DECK = """\
-* R*C replicas: int2's coupling resistor and a MIM capacitor, read at 1 MHz
+* R*C replicas: int2's coupling resistor and int2's fixed plate (int1's plates share its edge-to-area ratio), read at 1 MHz
 .include {header}
 vr a 0 dc 0 ac 1
 xr a r 0 sky130_fd_pr__res_high_po_0p69 l=83.81
 vir r 0 0
-xc a c sky130_fd_pr__cap_mim_m3_1 w=17.38 l=17.38
+xc a c sky130_fd_pr__cap_mim_m3_1 w=11.10 l=11.10
 vic c 0 0
 .control
 ac lin 1 1meg 1meg
@@ -455,7 +457,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     code, searched = trim_code(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     r_ratio, c_ratio = rc_ratios(folder, os.environ["SIGNOFF_HEADER"])
-    rc_scale = r_ratio * c_ratio * (TRIM_FIXED + TRIM_STEP * code)
+    # in place, the op-amps' finite bandwidth adds to each integrator's R*C (goava.trim.IN_PLACE)
+    rc_scale = r_ratio * c_ratio * (TRIM_FIXED + TRIM_STEP * code) * IN_PLACE
     measured = run_ngspice(folder, vdd, code)
     for name in ("pd_current", "valid_at", "release_at", "run_current", "vref_run", "end_time"):
         if name not in measured:

@@ -23,6 +23,7 @@ from goava.codes import after_valid, read_record, sample  # noqa: E402
 from goava.records import RecordError, read_columns, rising_time  # noqa: E402
 from goava.replay import INTERNAL, decision_errors, read_decisions  # noqa: E402
 from goava.sndr import coherent_bin, sndr_db  # noqa: E402
+from goava.trim import IN_PLACE  # noqa: E402
 from model.derive import TRIM_FIXED, TRIM_STEP, derive  # noqa: E402
 from model.loop import simulate  # noqa: E402
 
@@ -66,7 +67,7 @@ def main():
     index, frequency, peak = tone()
     code, searched = bench.trim_code(folder, header, netlist)
     r_ratio, c_ratio = bench.rc_ratios(folder, header)
-    rc_scale = r_ratio * c_ratio * (TRIM_FIXED + TRIM_STEP * code)
+    rc_scale = r_ratio * c_ratio * (TRIM_FIXED + TRIM_STEP * code) * IN_PLACE
     try:
         text = tone_deck(bench.deck(header, netlist, vdd, code, AFTER_VALID), frequency, peak)
     except RecordError as error:

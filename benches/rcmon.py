@@ -1,10 +1,11 @@
 """rcmon bench: the rc_trim readout's pulse against the kit's R*C, and the trim search's choice.
 
 At the corner's temperature: the pulse at code 16 against nominal (pulse_ratio) and the kit's R*C
-against nominal (rc_ratio, from one input-resistor unit and one MIM plate simulated here), their
-difference (pulse_rc_err_pct), and the supply current and rcmon level with tm low. At 27 C: the same
-difference (pulse_rc_err_27_pct), the code that goava.trim picks from rcmon alone, and where that
-code puts the kit's R*C against the aim (trim_err_pct).
+against nominal (rc_ratio, from one input-resistor unit and one copy of int1's plates at code 16,
+simulated here), their difference (pulse_rc_err_pct), and the supply current and rcmon level with tm
+low. At 27 C: the same difference (pulse_rc_err_27_pct), the code that goava.trim picks from rcmon
+alone, and where that code puts the integrators' R*C in place against the aim (trim_err_pct): the
+kit's R*C with int1's plates at that code, times the design's in-place factor (goava.trim.IN_PLACE).
 """
 
 import math
@@ -19,9 +20,9 @@ sys.path.insert(0, str(ROOT))
 from goava import trim  # noqa: E402
 from run_decks import ngspice  # noqa: E402
 
-# tt, 27 C, code 16: the second pulse, and one 82.62 um res_high_po_0p69 unit times a 31.6 um MIM plate
-NOMINAL_WIDTH_NS = 1812.0
-NOMINAL_RC_NS = 79.511
+# tt, 27 C, code 16: the second pulse, and one 82.62 um res_high_po_0p69 unit times int1's plates
+NOMINAL_WIDTH_NS = 1846.97
+NOMINAL_RC_NS = 25.087
 
 REFERENCE = """* kit R*C reference
 .include {header}
@@ -29,7 +30,8 @@ REFERENCE = """* kit R*C reference
 vr a 0 1
 xr a 0 0 sky130_fd_pr__res_high_po_0p69 l=82.62
 vc b 0 dc 0 ac 1
-xc b 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc b 0 sky130_fd_pr__cap_mim_m3_1 w=6.795 l=29.455
+{array}
 .control
 set num_threads=1
 op
@@ -67,6 +69,12 @@ echo "out_v = $&vout"
 """
 
 
+def reference(header, temp, code):
+    """The kit R*C deck: one resistor unit, and int1's fixed plate and unit plates at the code."""
+    array = f"xu b 0 sky130_fd_pr__cap_mim_m3_1 w=1.135 l=5.32 m={code}" if code else ""
+    return REFERENCE.format(header=header, temp=temp, array=array)
+
+
 def value(log, name):
     found = re.findall(rf"(?m)^{name} = ([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)\s*$", log)
     if len(found) != 1:
@@ -99,10 +107,12 @@ def main():
     except trim.TrimError as error:
         sys.exit(f"rcmon bench: {error}")
 
-    ref = run(folder / "ref", "rc", REFERENCE.format(header=header, temp=""))
+    ref = run(folder / "ref", "rc", reference(header, "", 16))
     rc = value(ref, "res_ohm") * value(ref, "cap_ff") * 1e-6
-    ref27 = run(folder / "ref27", "rc", REFERENCE.format(header=header, temp=".temp 27"))
+    ref27 = run(folder / "ref27", "rc", reference(header, ".temp 27", 16))
     rc27 = value(ref27, "res_ohm") * value(ref27, "cap_ff") * 1e-6
+    trim27 = run(folder / "trim27", "rc", reference(header, ".temp 27", code))
+    rc27_code = value(trim27, "res_ohm") * value(trim27, "cap_ff") * 1e-6
     off = run(folder / "off", "off", OFF.format(header=header, netlist=netlist))
 
     pulse_ratio = width / NOMINAL_WIDTH_NS
@@ -114,7 +124,7 @@ def main():
     except (OSError, trim.TrimError) as problem:
         sys.exit(f"rcmon bench: {problem}")
     error27 = abs(width27 / NOMINAL_WIDTH_NS / (rc27 / NOMINAL_RC_NS) - 1) * 100
-    trim_rc = rc27 / NOMINAL_RC_NS * trim.share(code)
+    trim_rc = rc27_code / NOMINAL_RC_NS * trim.IN_PLACE
     trim_error = abs(trim_rc / trim.AIM - 1) * 100
     for measured in sorted(counts):
         print(f"trim_count_{measured} = {counts[measured]}")

@@ -13,7 +13,7 @@ xr2 inn vgn vss sky130_fd_pr__res_high_po_0p69 l=82.62
 xr3 fbp vgp vss sky130_fd_pr__res_high_po_0p35 l=1955.6
 xr4 fbn vgn vss sky130_fd_pr__res_high_po_0p35 l=1955.6
 
-* C1 = 0.6246 pF nominal (0.648 + 0.022 code): rc_trim's bits inverted here, one array a side
+* C1 = 0.6362 pF at code 16 (0.648 + 0.022 code): rc_trim's bits inverted here, one array a side
 xlv4 t4n t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlw4 t4n t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xlv3 t3n t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -24,9 +24,12 @@ xlv1 t1n t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42
 xlw1 t1n t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xlv0 t0n t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlw0 t0n t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* fixed part 14.07 um square; unit 2.474 um square
-xcp outn vgp vss t4 t3 t2 t1 t0 t4n t3n t2n t1n t0n trimcap fixed=14.07 unit=2.474 sw=0.3
-xcn outp vgn vss t4 t3 t2 t1 t0 t4n t3n t2n t1n t0n trimcap fixed=14.07 unit=2.474 sw=0.3
+* C1/C2 1.6% above the loop's: in place the op-amp's finite bandwidth adds about 2.0% to int1's R*C
+* and 3.6% to int2's (tt, 27 C), so one code gives both one R*C. Plates of int2's edge-to-area ratio, so
+* that C1/C2 holds at the cap corners: fixed part 6.795 x 29.455 um (int2 11.10 um square), unit
+* 1.135 x 5.32 um (int2 1.93 um square); rcmon holds five copies
+xcp outn vgp vss t4 t3 t2 t1 t0 t4n t3n t2n t1n t0n trimcap fixed=6.795 fixed_l=29.455 unit=1.135 unit_l=5.32 sw=0.3
+xcn outp vgn vss t4 t3 t2 t1 t0 t4n t3n t2n t1n t0n trimcap fixed=6.795 fixed_l=29.455 unit=1.135 unit_l=5.32 sw=0.3
 
 * reset switches: 0.45 V to 5 mV in 51 ns at ss_cold
 xs1 outn rst vgp vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.23 as=0.23 pd=2.18 ps=2.18

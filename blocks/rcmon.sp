@@ -1,10 +1,10 @@
 * rcmon: rc_trim readout, a replica of the integrators' R*C timed against clk by the system
 * While tm is high, rcmon is high for each charge of the replica capacitor from 0 to 0.7 of the
-* supply through the replica resistor: 1.204 R*C (ln(1/0.3)), 1.78 us at nominal R*C and code 16,
-* 285 clk periods, so one count is 0.35% against a 2.2% rc_trim step. Between charges the capacitor
+* supply through the replica resistor: 1.204 R*C (ln(1/0.3)), 1.85 us at code 16 (tt, 27 C), 296 clk
+* periods, so one count is 0.34% against a 2.2% rc_trim step. Between charges the capacitor
 * is discharged for about 70 ns, with rcmon low. With tm low every path from vdd is open.
-* R is twelve of int1's input resistor units, C five times int1's capacitor with the same fixed
-* part (0.648) and binary array (0.022 a step), switched by nfets on the ground side.
+* R is twelve of int1's input resistor units, C five copies of int1's plates, fixed part and binary
+* array, the array switched by nfets on the ground side.
 .subckt rcmon vdd vss tm t4 t3 t2 t1 t0 rcmon
 
 xl1 tm vss vss vdd vdd tmb sky130_fd_sc_hd__inv_2
@@ -38,14 +38,14 @@ xr20 r9 r10 vss sky130_fd_pr__res_high_po_0p69 l=82.62
 xr21 r10 r11 vss sky130_fd_pr__res_high_po_0p69 l=82.62
 xr22 r11 vc vss sky130_fd_pr__res_high_po_0p69 l=82.62
 
-* replica capacitor: 3.12 pF at code 16, fixed part 2.02 pF, steps of 68.6 fF (plates sized for
-* 2 fF/um2 and 0.15 fF/um of edge)
-xc1 vc vss sky130_fd_pr__cap_mim_m3_1 w=31.64 l=31.64
-xc2 vc c0 sky130_fd_pr__cap_mim_m3_1 w=5.71 l=5.71
-xc3 vc c1 sky130_fd_pr__cap_mim_m3_1 w=8.14 l=8.14
-xc4 vc c2 sky130_fd_pr__cap_mim_m3_1 w=11.57 l=11.57
-xc5 vc c3 sky130_fd_pr__cap_mim_m3_1 w=16.42 l=16.42
-xc6 vc c4 sky130_fd_pr__cap_mim_m3_1 w=23.28 l=23.28
+* replica capacitor: five copies of int1's plates, 3.18 pF at code 16, so that it follows C1 and C2 at
+* every cap corner (the MIM edge moves the small unit plates more than the fixed ones)
+xc1 vc vss sky130_fd_pr__cap_mim_m3_1 w=6.795 l=29.455 m=5
+xc2 vc c0 sky130_fd_pr__cap_mim_m3_1 w=1.135 l=5.32 m=5
+xc3 vc c1 sky130_fd_pr__cap_mim_m3_1 w=1.135 l=5.32 m=10
+xc4 vc c2 sky130_fd_pr__cap_mim_m3_1 w=1.135 l=5.32 m=20
+xc5 vc c3 sky130_fd_pr__cap_mim_m3_1 w=1.135 l=5.32 m=40
+xc6 vc c4 sky130_fd_pr__cap_mim_m3_1 w=1.135 l=5.32 m=80
 xs2 c0 t0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs3 c1 t1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs4 c2 t2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

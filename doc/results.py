@@ -26,13 +26,12 @@ NOTES = {
     "0.9 kohm resistor xga (xgc) and drives the amplifier's gate from an ideal source through 1 F, so "
     "the source follower's output drives neither the resistor nor the amplifier's input; that pole is "
     "missing from the loop gain, and the figure overstates the summer's phase margin.",
-    "rcmon_trim": "the figure is the replica's R*C at the chosen code (one resistor unit, one 31.6 um MIM "
-    "plate and the array's nominal law C(code)), not the integrators' own: int1 and int2 have their "
-    "own plates (int1 a 14.07 um fixed plate and 2.474 um unit plates, int2 11.10 and 1.93 um), which "
-    "are not a scaled copy of the replica. Measured in a run by hand outside CI (2026-12-21) on int1's own R*C at the code "
-    "that the search picks at 27 C: 0.75 % from the aim at tt, 1.05 % at ss_cold, and 3.37 % at ff, "
-    "1.98 V with R and C low (code 29), which misses this row's 1.5 %; int2's R*C is further off. No "
-    "row of the specification sets a limit on the trim.",
+    "rcmon_trim": "the figure is the kit's R*C with int1's own plates (its fixed plate and unit plates, of "
+    "which rcmon's replica holds five copies) at the chosen code, times the design's in-place factor "
+    "(goava.trim.IN_PLACE, 1.038: the op-amps' finite bandwidth adds about 2% to int1's R*C and 3.6% "
+    "to int2's at tt), against the aim. The sndr bench fits each integrator's own R*C in place: at "
+    "27 C, hand runs of 2026-12-22 put both within 1% of the aim at tt, ss_cold, ff_hot and ff with "
+    "R and C high, and 0.9 to 1.3% low at ss with R and C low, where the array ends (code 31).",
 }
 
 # benches whose figure is not the netlist's own

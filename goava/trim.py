@@ -4,9 +4,10 @@ While tm is high, rcmon pulses high for 1.204 of the replica's R*C. The system c
 during one pulse, so the count follows R*C at the present code; C(code) = C16 (0.648 + 0.022 code),
 with code 16 nominal. The search counts at code 16, estimates the code whose R*C is nearest 0.984 of
 nominal, steps from there until two neighbouring counts bracket the aim, and keeps the nearer. The
-nominal count is the design's: a pulse at nominal R*C and code 16 (tt, 27 C). Nothing here reads the
-kit's parameters. As a command it takes the corner's model header, the cell netlist and a run folder,
-simulates rcmon at 27 C for every count, and prints the chosen code.
+nominal count is the design's: the count at which the integrators' R*C in place, op-amps included, is
+nominal (tt, 27 C). Nothing here reads the kit's parameters. As a command it takes the corner's model
+header, the cell netlist and a run folder, simulates rcmon at 27 C for every count, and prints the
+chosen code.
 """
 
 import math
@@ -21,8 +22,11 @@ STEP = 0.022
 NOMINAL_CODE = 16
 AIM = 0.984
 CODES = range(32)
-# count of clk periods in one pulse at nominal R*C and code 16 (tt, 27 C, 1.812 us)
-NOMINAL_COUNT = 289.92
+# the integrators' R*C in place at code 16 over nominal (tt, 27 C): C1 and C2 are built 1.85% and 0.24%
+# above the loop's, and the op-amps' finite bandwidth adds 2.0% and 3.6%; the replica has no op-amp
+IN_PLACE = 1.038
+# count of clk periods in one pulse at code 16 (tt, 27 C, 1.847 us), over IN_PLACE
+NOMINAL_COUNT = 295.52 / IN_PLACE
 
 
 class TrimError(RuntimeError):

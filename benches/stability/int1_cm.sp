@@ -43,7 +43,7 @@ vrq rq 0 0
 f1 outp x1.xa.s vrq 1
 f2 outn x1.xa.s vrq 1
 vrep2 rp2 0 dc 0 ac 1
-xcrep2 rp2 rq2 0 vt vt vt vt vt 0 0 0 0 0 trimcap fixed=14.07 unit=2.474 sw=0.3
+xcrep2 rp2 rq2 0 vt vt vt vt vt 0 0 0 0 0 trimcap fixed=6.795 fixed_l=29.455 unit=1.135 unit_l=5.32 sw=0.3
 vrq2 rq2 0 0
 f3 outn vgp vrq2 1
 f4 outp vgn vrq2 1

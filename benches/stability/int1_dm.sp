@@ -33,7 +33,7 @@ xls2 outn ld 0 sky130_fd_pr__res_high_po_0p69 l=69.59
 * C1's branch equals a current v*Y_C1 out of one end and into the other: a replica C1 (the same trimcap
 * at the same code) gives Y_C1.
 vrep rp 0 dc 0 ac 1
-xcrep rp rq 0 vt vt vt vt vt 0 0 0 0 0 trimcap fixed=14.07 unit=2.474 sw=0.3
+xcrep rp rq 0 vt vt vt vt vt 0 0 0 0 0 trimcap fixed=6.795 fixed_l=29.455 unit=1.135 unit_l=5.32 sw=0.3
 vrq rq 0 0
 f1 outn vgp vrq 0.5
 f2 vgn outp vrq 0.5

@@ -375,3 +375,52 @@ white; the model's own output holds 3.2 dB less there, so a 0.175% difference be
 folds to -73.8 dBFS in the model, not -70 (tests/test_errors.py keeps the plan's figure as an expected
 failure). Likewise the op-amps' lag costs 1.1 dB with A0 at 50 dB, against the plan's 0.5: the loop's
 coefficients do not compensate the op-amps' delay.
+
+**The integrators' R*C sat above the trim's aim, int2 furthest.** At 27 C and the code that rcmon's search
+picks, int1 read 1.4% over the aim of 0.984 at tt and int2 3.2%; at ss_cold 3.6% and 6.5%, and int2 sat up
+to 2.8% above int1. The sndr bench's integ fits, set against each plate's own R*C from the kit's MIM law
+(C = 2 fF/um2 (w + dw)(l + dw), dw 0.15 um moving 0.095 um at the cap corners), give two causes. First, in
+place the op-amp's finite bandwidth adds 1/(2 pi GBW R C): 1.6 to 2.4% to int1's R*C and 3.0 to 4.4% to
+int2's over the five process and R/C corners (2.0% and 3.6% at tt), which a replica without an op-amp cannot
+see. Second, the MIM edge moves small plates more than large ones: the replica's 31.64 um plate and binary
+squares (5.71 to 23.28 um) against int1's 14.07 and 2.474 um plates put int1's C at the chosen code 1.5 to
+3.5% above the replica's with C high and 1.6 to 3.4% below with C low, and int2's 11.10 and 1.93 um squares
+moved another +0.6 to +1.2% and -0.7 to -1.1% against int1. The resistor units (rcmon's are int1's; int2's
+83.81 um unit differs in end resistance by under 0.02%), the trim switches and the source's 0.5 kohm (0.2%
+at the R corners) are not it.
+
+Fix: int1's plates are rectangles with the edge-to-area ratio of int2's squares (fixed part 6.795 x 29.455
+um against 11.10 um, unit 1.135 x 5.32 um against 1.93 um), so C1/C2 holds within 0.04% at every cap corner
+and code; C1 is built 1.6% above the loop's C1/C2, so that the two op-amps' excess leaves one R*C at one
+code (both fits read 1.038 at code 16, tt, 27 C); rcmon's capacitor is five copies of int1's plates; and
+goava/trim.py's nominal count is the count at which the integrators' R*C in place is nominal: 295.52 at
+code 16 (tt, 27 C) over IN_PLACE = 1.038, 284.7. The aim stays 0.984. In the model (errors.sndr_db on each
+run's measured parameters, both R*C scaled from 0.97 to 1.03) the integrator term stays within -59.7 to
+-61.6 dBFS at the cold ends and falls from -59.0 to -56.6 dBFS at tt, 125 C (-59.1 to -57.5 at ss_cold,
+125 C); that leans toward a lower aim, but SNDR itself moves by up to 1 dB for a 1e-4 change of both R*C
+(54.29 to 53.29 dB at tt, 125 C), so the model does not resolve a better aim than 0.984.
+
+At 27 C (`signoff sim ... sndr --samples 0 --at temp=27`, crossed corners from benches/crossed.toml), code,
+int1 and int2 from the aim, and int2/int1, before and after:
+
+| corner | before | after |
+|---|---|---|
+| tt | 15: +1.39%, +3.24%, 1.0182 | 14: +0.91%, +0.98%, 1.0007 |
+| ss_cold (R, C high) | 6: +3.62%, +6.53%, 1.0282 | 4: -0.23%, +0.37%, 1.0061 |
+| ff_hot (R, C low) | 29: -1.59%, -1.28%, 1.0032 | 30: +0.69%, +0.31%, 0.9963 |
+| ss_rc_low | 31: -1.51%, -1.28%, 1.0024 | 31: -0.87%, -1.28%, 0.9959 |
+| ff_rc_high | 5: +3.81%, +6.73%, 1.0281 | 3: -0.28%, +0.37%, 1.0065 |
+
+The sndr bench at the rows' ends, sndr_db before and after (int1, int2 R*C after): tt 56.26 and 55.59 dB at
+-40 C (0.962, 0.959), 52.99 and 53.33 at 125 C (1.058, 1.064); ss_cold 53.89 and 53.47 at -40 C (0.950,
+0.953), 52.46 and 53.12 at 125 C (1.047, 1.059); ff_hot 56.06 and 56.16 at -40 C (0.960, 0.954), 54.08 and
+54.49 at 125 C (1.055, 1.056). rc_int2_over_int1 spans 0.993 to 1.012 over these six (1.000 to 1.034
+before). At ss_cold, 125 C the integrator term went from -55.9 to -59.2 dBFS; elsewhere the SNDR moved
+within the model's scatter, and tt, 125 C and both ss_cold ends still miss 54 dB on the other terms
+(channel mismatch -62.0 dBFS at ss_cold, -40 C; thermal -62.2 dBFS; thresholds and quantization -60.4
+dBFS). The rcmon rows hold (pulse_rc_err_27_pct at most 0.34%, trim_err_pct at most 0.83%).
+
+**Open: ss with R and C low is past the array's end.** There the integrators need C at 1.35 of nominal and
+the array ends at 1.33 (code 31): int2 sits 1.28% under the aim, int1 0.87%. Reaching it takes a wider law
+(a smaller fixed part or a sixth bit), which is the datasheet's and the model's trim law. tt's +0.9% is half
+of the 2.2% step.
