@@ -277,3 +277,21 @@ Found in later runs
      - High
      - Units and diode from equal fingers, ratio by count.
      - core_z_per_code (critpath, extracted, every corner); summer's compensation sized on extraction.
+   * - L3
+     - The quantizers' threshold sinks, drawn as 3.85 um fingers against a 10 um diode, set T's drawn
+       thresholds 8.6 mV (tt) and 12.0 mV (ss_cold) inside +-75 mV.
+     - High
+     - Threshold and summer sinks as counts of their diodes' fingers.
+     - core_threshold_error, core_threshold_checks (core.toml, extracted).
+   * - L4
+     - rcmon's replica missed the op-amps' in-place excess and the MIM edge of smaller plates: int2's R*C
+       up to 6.5% over the aim at the searched code.
+     - High
+     - int1's plates at int2's edge-to-area ratio, C1 carrying the excess, the replica from int1's plates.
+     - sndr (int1_rc_scale, int2_rc_scale, sndr_rc_tracking); rcmon_trim.
+   * - L5
+     - dac_charge placed its windows from rstb, which slipped by a clk edge in a mismatch sample and at
+       ss_cold's 1.62 V step, and read window 0.
+     - Medium
+     - Windows found from the unit selects, checked by count; window 0 not read.
+     - dac_charge (window_faults); the DAC rows stay listed.

@@ -1,8 +1,12 @@
-"""Makes the datasheet's plots from a sign-off run's folders: python3 doc/plots.py SPEC_DIR [LABEL]
+"""Makes the datasheet's plots from a sign-off run's folders:
+
+    python3 doc/plots.py SPEC_DIR LABEL [LOOP_DIR LOOP_LABEL]
 
 SPEC_DIR is a run's build/signoff/goava/spec. spectrum.png and sndr_amplitude.png are the loop model on
 the block parameters of the sndr run with the lowest SNDR (nominal runs, not mismatch samples);
-psrr.png is every psrr run's sweep; wakeup.png is the loop run at tt. LABEL names the run on each plot.
+psrr.png is every psrr run's sweep; wakeup.png is a loop run at tt (SPEC_DIR/loop/tt, or LOOP_DIR, a
+folder with the loop deck's decisions.txt and pins.txt). LABEL names the run on each plot. A plot whose
+run left no record is not made, and the script then exits non-zero.
 """
 
 import re
@@ -124,8 +128,7 @@ def psrr(spec, label):
     save(figure, "psrr.png")
 
 
-def wakeup(spec, label):
-    folder = spec / "loop" / "tt"
+def wakeup(folder, label):
     data = read_columns(folder / "decisions.txt", len(INTERNAL), minimum_rows=100)
     pins = read_columns(folder / "pins.txt", 7, minimum_rows=100)
     column = {name: index for index, name in enumerate(INTERNAL)}
@@ -137,8 +140,7 @@ def wakeup(spec, label):
     top.set_ylabel("V")
     top.legend(loc="upper right", fontsize=8)
     top.grid(True, linewidth=0.3)
-    top.set_title("Wake-up from pd's fall at 0.3 us, 0.25 FS DC input, tt (transistors, sequencer RTL)",
-                  fontsize=10)
+    top.set_title("Wake-up from pd's fall at 0.3 us, tt (transistors, sequencer RTL)", fontsize=10)
     bottom.plot(time_us, data[:, column["int_rst"]], linewidth=0.8, label="int_rst")
     bottom.plot(pins[:, 0] * 1e6, pins[:, 6], linewidth=0.8, label="valid")
     bottom.set_xlabel("time (us)")
@@ -151,19 +153,22 @@ def wakeup(spec, label):
 
 
 def main():
-    if len(sys.argv) not in (2, 3):
-        sys.exit("usage: python3 doc/plots.py SPEC_DIR [LABEL]")
-    spec = Path(sys.argv[1])
-    label = sys.argv[2] if len(sys.argv) == 3 else ""
+    if len(sys.argv) not in (3, 5):
+        sys.exit("usage: python3 doc/plots.py SPEC_DIR LABEL [LOOP_DIR LOOP_LABEL]")
+    spec, label = Path(sys.argv[1]), sys.argv[2]
+    loop, loop_label = (Path(sys.argv[3]), sys.argv[4]) if len(sys.argv) == 5 else (spec / "loop" / "tt", label)
     try:
         where, figures = worst_sndr_run(spec)
         params = bench.parameters(figures)
         spectrum(params, where.replace("_temp_", ", ") + " C", label)
         sndr_amplitude(params, where.replace("_temp_", ", ") + " C", label)
         psrr(spec, label)
-        wakeup(spec, label)
     except (RecordError, bench.BenchError, OSError) as error:
         sys.exit(f"plots: {error}")
+    try:
+        wakeup(loop, loop_label)
+    except (RecordError, OSError) as error:
+        sys.exit(f"plots: no wake-up plot: {error}")
 
 
 if __name__ == "__main__":

@@ -139,3 +139,19 @@ worst of -40 and 125 C, and DAC Z's step per code of B at T's sampling instant (
   of saturation margin); dac_supply_sensitivity 7.7 to 76 %/V. DAC Z's unit current (against 14.94 uA
   scaled by the sourced line) is -0.9 to +1.3 % off, and -1.8 % at ss_rc_low.
 
+
+## The trim at the crossed R and C corners
+
+With the replica built from int1's plates and C1 carrying the op-amps' in-place excess, the sndr bench ran
+at 27 C at the two crossings where R and C go against the process (2026-12-22, `signoff sim
+benches/crossed.toml sndr --corner NAME --samples 0 --at temp=27`, on the files of commit a7bb0c2). Code, and int1's and int2's R*C in place against the aim:
+
+| corner | before | after |
+|---|---|---|
+| ss_rc_low | 31: -1.51%, -1.28% | 31: -0.87%, -1.28% |
+| ff_rc_high | 5: +3.81%, +6.73% | 3: -0.28%, +0.37% |
+
+At ss_rc_low the integrators need C at 1.35 of nominal and the array ends at 1.33 (code 31), so the search
+stops at the array's end; a wider trim law (a smaller fixed part or a sixth bit) would reach it. The other
+benches were not run again at the crossings after this step's changes (the drawn mirrors of commit 77625d4
+and int1's plates).
