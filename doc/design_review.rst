@@ -57,8 +57,10 @@ First round
        line brought up fast at wake-up.
      - dac_match (dac_channel_mismatch: sigma 0.088% over 10 samples against 0.07%, listed); dac (unit
        currents, gate-line wake, met); sndr_model_mismatch, the model on each sample's own DAC charges,
-       thresholds and PSRR from the sndr bench's block runs (unmet, listed); tests/test_errors.py (a
-       0.175% channel difference alone, against the plan's -70 dBFS).
+       thresholds and PSRR from the sndr bench's block runs (unmet, listed: in the samples each unit's
+       node c, stepped by the steering pair's Vsg mismatch, moves its charge per window by 0.54% rms, which
+       dac_match's static currents cannot show, so this fix does not hold for dac_cell as drawn);
+       tests/test_errors.py (a 0.175% channel difference alone, against the plan's -70 dBFS).
    * - D7
      - The trim is set at 27 C, but res_high_po drifts +6.2% by 125 C, and no row judged the hot end.
      - High

@@ -424,3 +424,28 @@ dBFS). The rcmon rows hold (pulse_rc_err_27_pct at most 0.34%, trim_err_pct at m
 the array ends at 1.33 (code 31): int2 sits 1.28% under the aim, int1 0.87%. Reaching it takes a wider law
 (a smaller fixed part or a sixth bit), which is the datasheet's and the model's trim law. tt's +0.9% is half
 of the 2.2% step.
+
+**Open: channel mismatch in the samples.** The sndr bench (CI run of 2026-12-22) read int1's B and T DACs 1.4%
+apart in mismatch sample 5 at tt (dac_b1_plus 1.019, dac_t1_plus 1.005; 49.55 dB, channel term -55.6 dBFS) and
+0.7% in sample 2. The cause is each unit's node c, not the static currents, the select windows or the bench. c
+sits one Vsg of the on steering device above its grounded gate, so the pair's Vsg mismatch steps c by dVc when
+the unit switches; c's capacitance then takes C dVc from the joining output as the window opens and gives it
+to the other as it closes, a window error of C dVc / I per unit. A copy of the dac deck with extra measures
+(build/chan: samples 2 and 5, signoff's .spiceinit, charges equal to the CI logs) reads in sample 5, units
+b1a, b1b, t1a, t1b: static currents 6195, 6187, 6234, 6244 nA (T over B 1.00777 against the sizes' 1.00729,
++0.05%); select-pair windows 12511, 12506, 12494, 12501 ps, gp/gn crossings within 6 ps of them; windows
+between the output currents' crossings 12494, 12496, 12490, 12533 ps; windows by charge 12626, 12678, 12457,
+12510 ps; dVc -7.2, -10.6, +3.3, -1.0 mV. B's windows by charge are 169 ps (1.35%) longer than T's: the
+current crossings give -17 ps (the selects +11 ps) and c +186 ps. In sample 2 B's are 109 ps shorter: -9 ps
+from the crossings (selects +7 ps), -100 ps from c. Over both samples' 16 units the charge window less the
+current-crossing window follows -dVc / I with 74 fF (r 0.955); 100 fF added at every c (same draws) moved each
+unit's window by 100 fF dVc / I within 2.5 ps (b1b +171 ps); c is 97 fF at 1 GHz in a tt .ac, 59 fF of it
+xm1's drain junction. In the ten CI samples a unit's charge window spreads 67 ps (0.54%) and B less T 77 ps
+(0.62%), eight times D6's 0.07% and 8 ps; dVc spreads 5.9 mV (the 12 x 0.15 um pair). The bench is right:
+dac_levels gives the printed levels from the charges, sums units a and b of one DAC, takes windows by their
+selects, and scales all four DACs by the same r_ratio; the deck's units are goava's sizes and separate
+instances with their own draws. dac_match holds the selects static and cannot see the term, so D6's resolution
+as written does not hold for dac_cell. Fix not made: with xm1's drain junction removed from c (a cascode
+between xm1 and the pair would do it) sample 5's gap falls to 80 ps (0.65%), so that alone is not enough; c's
+capacitance and the pair's Vsg mismatch must together come down about eightfold (more pair area adds gate
+capacitance at c), or each channel's int1 DAC level be trimmed.
