@@ -118,7 +118,8 @@ worst). doc/error-budget.md (made by doc/error_budget.py from the same run) sets
 plan's budget. Thermal noise, estimated at 132 to 195 nV/rtHz referred to the input (-62 to -65.5 dBFS)
 against the plan's -69 dBFS, and the integrators' lag are the terms at the corners; in the mismatch samples
 int1's B and T DACs differ in charge per window by up to 1.4%, twenty times what their static currents
-(dac_match, sigma 0.088%) give, so their switching or window timing dominates. The model's SNDR moves by
+(dac_match, sigma 0.088%) give: each unit's node c steps by its steering pair's Vsg mismatch when it
+switches, and its capacitance turns the step into charge (design notes). The model's SNDR moves by
 a few tenths of a dB with the tone and the record, so differences under about 0.5 dB between runs are not
 significant.
 
