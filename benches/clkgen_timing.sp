@@ -142,5 +142,7 @@ let outmax = vecmax(outs)
 echo "pd_na = $&ipd"
 echo "clk_pin_na = $&iclk"
 echo "pd_out_v = $&outmax"
+let vlpd = vecmax(v(vddl) * win) * 1000
+echo "vddl_pd_mv = $&vlpd"
 .endc
 .end

@@ -2,25 +2,25 @@
 * unit joining and the unit leaving outp, at vdd and at vdd stepped 2.5% toward the middle of the
 * specification's range (up from 1.62 V and 1.8 V, down from 1.98 V), so that both runs stay inside it
 * Lines from the bias block, vddl from clkgen's header, units into virtual grounds at 0.35 V. Codes come
-* through kit latches on hb and ht; B and T run the same sequence, one window a period: 0, +1, -1, 0, 0
-* (the last two zeros of opposite swap state). clkgen leaves power-down at 2.35 ns. The windows are found
-* from the selects, not from rstb (the count's first edge after wake-up differs by a clk edge between
-* runs: ss_cold, mismatch samples): the first fall of unit a's select after the -1 code reaches the hold
-* latches opens window 2, and each period starts 3.125 ns before its window opens. The +1 window, the
-* swapped zero and the count of select edges in the read periods are checked against that grid; if any is
-* off, the charge figures are not printed. Windows 1 to 4 are read: window 0 holds the units' start from
-* the operating point. A window's charge is the unit's outp charge over the period around it. The gate
-* line's drift over the read periods is printed (vgi_drift_mv).
+* from the count, as the comparators' do: kit flops on vddl, clocked by ckb (B) and ckt (T) and started
+* from rstb, shift a one-hot pulse, and kit latches on hb and ht hold them; B and T run the same
+* sequence, one window a period: 0, +1, -1, 0, 0 (the last two zeros of opposite swap state). Nothing in
+* the code path is timed by a fixed-time source, so the figures do not follow where the count starts.
+* clkgen leaves power-down at 2.35 ns. The windows are found from the selects, not from rstb (the count's
+* first edge after wake-up differs by a clk edge between runs: ss_cold, mismatch samples): the first fall
+* of unit a's select after the -1 code leaves its source flop opens window 2, and each period starts
+* 3.125 ns before its window opens. The +1 window, the swapped zero and the count of select edges in the
+* read periods are checked against that grid; if any is off, the charge figures are not printed. Windows
+* 1 to 4 are read: window 0 holds the units' start from the operating point. A window's charge is the
+* unit's outp charge over the period around it. The gate line's drift over the read periods is printed
+* (vgi_drift_mv).
 vdd vdd 0 {vdd}
 vpdl pdls 0 0
 rpdl pdls pdl 1k
 vpd pds 0 pwl(0 {vdd} 2.3n {vdd} 2.4n 0)
 rpd pds pd 1k
-* vddl held low in power-down by a bench nfet. Left floating, the header's leakage lifts vddl to 1.25 V
-* at tt, 125 C, and the units' drivers waking from there pull vgi down by 100 mV, which the line loop
-* (awake here throughout, on pdl) takes microseconds to restore: 11.5 mV of drift over the read
-* periods. In the macro dacbias leaves power-down with clkgen, from vgi at vdd (design notes).
-xvl vddl pds 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* clkgen holds vddl at vss in power-down, so the units' drivers wake from off while the line loop
+* (awake here throughout, on pdl) holds vgi (design notes).
 vvref vrs 0 1.0
 rvref vrs vref 1k
 cvref vref 0 10p
@@ -44,12 +44,20 @@ xdt vddl 0 ck rstb jt qt1 qt0 sat sant sbt sbnt dacdec
 cck ckb 0 60f
 cckt ckt 0 60f
 
-* codes: B's data change at 29.2 ns + 25 ns k, T's at 35.4 ns + 25 ns k, clear of every latch
-* window for a count that starts at clk edge 1 to 3
-vqb1 db1 0 pwl(0 0 29.2n 0 29.3n {vdd} 54.2n {vdd} 54.3n 0)
-vqb0 db0 0 pwl(0 {vdd} 54.2n {vdd} 54.3n 0 79.2n 0 79.3n {vdd})
-vqt1 dt1 0 pwl(0 0 35.4n 0 35.5n {vdd} 60.4n {vdd} 60.5n 0)
-vqt0 dt0 0 pwl(0 {vdd} 60.4n {vdd} 60.5n 0 85.4n 0 85.5n {vdd})
+* codes from the count. arm rises at ckb's first fall after rstb, when the count enters its third
+* phase: ckb's flop is not reset, so ckb may be high or low at rstb, but it falls only once the count
+* runs. At the next rise of each channel's clock the one-hot pulse (arm and not yet s) is taken, so +1
+* is held in window 1 and, shifted one flop on, -1 in window 2; the codes are the flops' own outputs,
+* as the comparators' are (q1 = +1, q0 = not -1), and switch only a clock-to-Q after ckb or ckt.
+xca ckb vddl rstb 0 0 vddl vddl arm sky130_fd_sc_hd__dfrtn_1
+xsb ckb arm rstb 0 0 vddl vddl sb sbn sky130_fd_sc_hd__dfrbp_1
+xgb arm sbn 0 0 vddl vddl gb sky130_fd_sc_hd__and2_1
+xpb ckb gb rstb 0 0 vddl vddl db1 sky130_fd_sc_hd__dfrtp_1
+xmb ckb db1 rstb 0 0 vddl vddl mb db0 sky130_fd_sc_hd__dfrbp_1
+xst ckt arm rstb 0 0 vddl vddl st stn sky130_fd_sc_hd__dfrbp_1
+xgt arm stn 0 0 vddl vddl gt sky130_fd_sc_hd__and2_1
+xpt ckt gt rstb 0 0 vddl vddl dt1 sky130_fd_sc_hd__dfrtp_1
+xmt ckt dt1 rstb 0 0 vddl vddl mt dt0 sky130_fd_sc_hd__dfrbp_1
 xhb1 db1 hb 0 0 vddl vddl qb1 sky130_fd_sc_hd__dlxtp_1
 xhb0 db0 hb 0 0 vddl vddl qb0 sky130_fd_sc_hd__dlxtp_1
 xht1 dt1 ht 0 0 vddl vddl qt1 sky130_fd_sc_hd__dlxtp_1
@@ -86,7 +94,7 @@ cw8 sbnt 0 10f
 .options method=gear
 .control
 set num_threads=1
-save v(vdd) v(vgi) rstb sab sanb sbb sat sbt sbnt
+save v(vdd) v(vgi) rstb db0 dt0 sab sanb sbb sat sbt sbnt
 save i(vb1a) i(vb1b) i(vt1a) i(vt1b) i(vb2a) i(vb2b) i(vt2a) i(vt2b)
 op
 let supply = v(vdd)
@@ -112,13 +120,16 @@ dowhile $run < 2
   reset
   tran 20p 160n 0 200p
   let th = $vrun / 2
-  * window 2 (-1) of B and of T from unit a's select; period k of B starts at tb + 25 ns k
-  meas tran t_b when v(sab)=$&th fall=1 from=54.3n
-  meas tran t_t when v(sat)=$&th fall=1 from=60.5n
+  * window 2 (-1) of B and of T from unit a's select after the -1 code leaves its flop (q0 falls);
+  * period k of B starts at tb + 25 ns k
+  meas tran t_rst when v(rstb)=$&th rise=1
+  meas tran c_b when v(db0)=$&th fall=1 from=$&t_rst
+  meas tran c_t when v(dt0)=$&th fall=1 from=$&t_rst
+  meas tran t_b when v(sab)=$&th fall=1 from=$&c_b
+  meas tran t_t when v(sat)=$&th fall=1 from=$&c_t
   let tb = t_b - 53.125n
   let tt = t_t - 53.125n
   * clk edges before the count starts, from the selects and as rstb would place them
-  meas tran t_rst when v(rstb)=$&th rise=1
   let n0 = floor((t_b - 1.05n) / 6.25n) - 9
   let const.edges[$run] = n0
   let const.slip[$run] = n0 - (floor((t_rst - 1.05n) / 6.25n) + 1)

@@ -158,12 +158,28 @@ xl15 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=
 xs17 d2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xl16 d2 vss vss vdd vdd hib sky130_fd_sc_hd__inv_1
 
-* settle timer: t charges only while all three checks hold, about 90 ns at tt
+* supply check: vs = 0.69 vdd above vref, so ready waits for vdd above about 1.45 V. On a slow ramp at
+* ff, 125 C the three checks all held for 60 ns near 1.19 V before the upper one saw vr run high, and
+* the timer, whose trip point falls with vdd, put out an 8 ns ready pulse. 2.8 uA at 1.8 V, off in
+* power-down; the divider's two arms are of one width, so their ends cancel in the ratio.
+xs22 vst pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr18 vst vs vss sky130_fd_pr__res_high_po_0p35 l=200
+xr19 vs vss vss sky130_fd_pr__res_high_po_0p35 l=445
+xl22 f1 vs cf vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl23 f2 vref cf vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm46 cf vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl24 f1 f1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl25 f2 f1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs23 f2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xl26 f2 vss vss vdd vdd lvb sky130_fd_sc_hd__inv_1
+
+* settle timer: t charges only while all four checks hold, about 90 ns at tt
 xl17 t vp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs18 t okb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs19 t lob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs20 t hib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs21 t pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs24 t lvb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xc2 t vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ready output, held low until the DAC line has settled (dok)

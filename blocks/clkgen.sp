@@ -13,6 +13,10 @@ xl3 pd vss vss vdd vdd pdh sky130_fd_sc_hd__buf_2
 * vddl header: 600 um of pfet at L 0.3, 26 mV drop at 2 mA at ss_cold
 * L 0.3 keeps its power-down leakage near 5 nA at ff, 125 C; at L 0.15 it would be about 100 uA.
 xs1 vddl pdh vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 m=30 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* vddl held at vss in power-down: left to float, the header's leakage lifted it to 1.25 V at tt, 125 C,
+* and the DAC units' drivers waking from there pulled the gate line vgi down by 0.1 V (design notes).
+* L 0.5 for its leakage while awake; it sinks only the header's off current.
+xs2 vddl pdh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vddl decoupling: 20 pF of nfet gate capacitance, named as logic like the kit's decap cells
 xl4 vss vddl vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 m=48 ad=2.9 as=2.9 pd=20.58 ps=20.58

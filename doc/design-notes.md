@@ -168,15 +168,18 @@ figures (ss_cold, 6.25 ns later: 0.199%, 9.68 %/V, 72.3 ps/V), so the deck keeps
 Against limits of 0.034% and 0.011% the bench needs a code source that switches only at a fixed phase of
 the count; not built yet.
 
-**Open: vddl floats up in power-down.** clkgen's header leaks vddl up while pd is high: 0.171 V at tt,
-27 C, 1.253 V at tt, 125 C and 0.071 V at ff_hot with dac_charge's loads (clkgen, two dacdec, the kit hold
-latches, eight units). Released alone, with dacbias's line loop running, the units' drivers waking from
-1.25 V pull vgi from 0.436 V to 0.330 V within 40 ns, and it still swings between 0.311 V (100 ns) and
-0.331 V (159 ns): 11.5 mV of drift over the read periods, a level error of 20.8% and 259 %/V. In the macro
-dacbias leaves power-down on the same pd with vgi at vdd; the dac bench with clkgen on pd (vddl 0.21 V in
-power-down there, selects tied to vddl) gives wake_1pct_us 1.0426 against 1.0430 with clkgen awake, at tt,
-125 C. Neither dac_wake (clkgen awake throughout) nor the loop bench's wake_us (the sequencer's count)
-would show it.
+**vddl floated up in power-down (mended).** clkgen's header leaked vddl up while pd was high: 0.171 V at
+tt, 27 C, 1.253 V at tt, 125 C and 0.071 V at ff_hot with dac_charge's loads (clkgen, two dacdec, the kit
+hold latches, eight units). Released alone, with dacbias's line loop running, the units' drivers waking
+from 1.25 V pulled vgi from 0.436 V to 0.330 V within 40 ns, and it still swung between 0.311 V (100 ns)
+and 0.331 V (159 ns): 11.5 mV of drift over the read periods, a level error of 20.8% and 259 %/V. Neither
+dac_wake (clkgen awake throughout) nor the loop bench's wake_us (the sequencer's count) would show it.
+clkgen now holds vddl at vss in power-down with an nfet of 1/0.5 um on pdh, which sinks only the header's
+off current: clkgen_timing reads vddl 0.05 mV in power-down at tt and ff_hot, 125 C, and 65.66 nA of
+power-down current at ff_hot, 125 C (65.62 before), and dac_charge at tt, 125 C, without the bench nfet
+that held vddl before, reads a gate-line drift of 0.013 mV over the read periods (hand runs of
+2026-12-22, `signoff sim signoff/goava.toml clkgen_timing|dac_charge --corner tt|ff_hot --at temp=125`).
+The row clkgen_vddl_power_down (at most 50 mV, both temperature ends) keeps it.
 
 **The kit's pw2nd diode stalled the loop.** The whole loop stopped at wake-up with "Timestep too small" on a
 DAC stack node (0.49 us at ff_hot, 0.62 us at ss_cold, 0.75 us at tt). The stacks' clamps were
@@ -219,6 +222,16 @@ so int_rst fell after 17 periods instead of 26. Both thresholds now sit at vdd/2
 **clkgen's power-down current read 1.4 uA, from the bench.** The ideal stand-in load on vddl drew current in
 power-down and pulled vddl to -1.65 V. clkgen itself draws 66 nA at ff_hot (header 5 nA, each pin buffer
 8 nA, clock gate 9 to 11 nA); the stand-in now starts at pd release.
+
+**Ready pulsed for 8 ns on a slow ramp at ff, 125 C, 1.62 V (crossed corner).** On the 10 us ramp the
+lower and current checks passed near 1.19 V while vr was still inside its upper bound; 60 ns later the
+upper check saw vr run high (the OTA without headroom), but by then the timer, whose trip point falls
+with vdd (0.6 V at 1.19 V), had put out an 8 ns ready pulse (startup's ready_early = 1 at ff_hot_lv;
+benches/crossed.toml, 2026-12-22). On a slower ramp the same race would hold ready high for longer. Ready
+now also waits for a supply check (0.69 vdd against vref, 2.8 uA, off in power-down), so it rises near
+1.48 to 1.49 V on the ramp (hand runs of the startup deck at tt and ff_hot) and never at a supply where
+the checks can race: ready_early 0 at ff_hot_lv and at tt, ss_cold and ff_hot (both ramps). The row
+bias_ready_early_ramp_low_supply (ff_hot at 1.62 V, 10 us ramp) keeps the crossed case.
 
 **Bias cascodes at ff, 125 C, 1.62 V (crossed corner).** The pass cascode kept 13.5 mV of margin and the
 check mirror's cascode 42 mV. R_c shortened from 32 to 23 um and R_q from 24.6 to 19 um give 52.8 mV there; R_c at 20 um gave
