@@ -897,7 +897,9 @@ def dacz_block(subs):
 def summer_block(subs):
     """Summer: the common gates and sinks at the bottom next to the outputs; input and load
     resistors common-centroid (A B B A by half-chains), the regulated nodes' common gates and
-    sinks common-centroid; amplifiers, bias and compensation above."""
+    sinks common-centroid; amplifiers, bias and compensation above. Each amplifier's pair sits
+    beside its tail and under its mirror and bleeds, so that its nodes h and t stay in the one
+    channel between them, with no spine."""
     p = Parts(flatten(subs, "summer"))
     ra = [f"xra1{i}" for i in range(10)]
     rb = [f"xrb1{i}" for i in range(10)]
@@ -918,18 +920,36 @@ def summer_block(subs):
     cc, cd = p.m("xcc", 4, pieces=2), p.m("xcd", 4, pieces=2)
     na, nb_ = p.m("xna", 10, pieces=2), p.m("xnb", 10, pieces=2)
     nc, nd = p.m("xnc", 10, pieces=2), p.m("xnd", 10, pieces=2)
-    # The node sinks (2 um fingers, counted against the nb diode's) sit at the row's right end;
-    # the 55 um that they took as wide fingers stay empty, so that the amplifiers keep their
-    # places and their nodes g, h and t the wiring that the compensation was sized on.
-    n1 = [cc[0], cd[0], cd[1], cc[1], ca[0], cb[0], cb[1], ca[1],
-          Item("gap", 55.0, 0.0, 1.0, [], lambda geo, ox, oy: None)] + \
-        [p.m(n, 5) for n in ("xaa", "xba", "xab", "xbb", "xac", "xbc", "xad", "xbd",
-                             "xsa", "xsb", "xsc", "xsd", "xl1", "xs2", "xs3")] + \
+    # the node sinks (2 um fingers, counted against the nb diode's) at the row's right end
+    n1 = [cc[0], cd[0], cd[1], cc[1], ca[0], cb[0], cb[1], ca[1]] + \
+        [p.m(n, 5) for n in ("xsa", "xsb", "xsc", "xsd", "xl1", "xs2", "xs3")] + \
         [na[0], nb_[0], nb_[1], na[1], nc[0], nd[0], nd[1], nc[1]]
-    n2 = [p.m(n, 20) for n in ("xua", "xub", "xuc", "xud", "xd5", "xd2")]
-    p0 = [p.m(n, 10, body="vdd") for n in ("xia", "xib", "xic", "xid", "xir", "xpa", "xqa",
-                                           "xpb", "xqb", "xpc", "xqc", "xpd", "xqd", "xd0",
-                                           "xd1", "xd3", "xd4", "xl2", "xs1")]
+    # the tails' and nb line's diodes, then each amplifier's pair, at the top of the row next to
+    # the channel above, and its tail
+    n2, mid = [p.m(n, 20) for n in ("xd5", "xd2")], {}
+    x = sum(it.width + 0.4 for it in n2)
+    for s in "abcd":
+        pair = [p.m("xa" + s, 5), p.m("xb" + s, 5)]
+        for it in pair:
+            it.align = "top"
+        mid[s] = x + pair[0].width + 0.2
+        for it in pair + [p.m("xu" + s, 20)]:
+            n2.append(it)
+            x += it.width + 0.4
+    # the followers' sources at the left, near fa's spine; then each amplifier's mirror between
+    # its bleeds (xj* into h, xm* into g), over its pair
+    p0 = [p.m(n, 10, body="vdd") for n in ("xia", "xib", "xic", "xid", "xir")]
+    x = sum(it.width + 0.4 for it in p0)
+    for s in "abcd":
+        group = [p.m(n + s, 10, body="vdd") for n in ("xj", "xp", "xq", "xm")]
+        width = sum(it.width for it in group) + 0.4 * (len(group) - 1)
+        room = snap(mid[s] - width / 2 - x - 0.4)
+        if room > 0.0:
+            p0.append(Item("gap", room, 0.0, 1.0, [], lambda geo, ox, oy: None))
+            x += room + 0.4
+        p0 += group
+        x += width + 0.4
+    p0 += [p.m(n, 10, body="vdd") for n in ("xd0", "xd1", "xd3", "xd4", "xl2", "xs1")]
     w0 = [p.m(n, 10) for n in ("xfa", "xfb", "xfc", "xfd", "xfr")]
     c0 = [p.c(n) for n in ("xka", "xkb", "xkc", "xkd")]
     rows = [Row("n", n1), Row("r", r1, gap=0.0), Row("r", r0, gap=0.0), Row("w", w0, gap=2.0),
@@ -937,16 +957,17 @@ def summer_block(subs):
     channels = [
         ["stp", "vss", "stn", "vdd", "sbp", "pd", "sbn", "ib", "zp", "x1p", "zn", "x1n", "x2p",
          "x2n"],
-        ["ga", "gb", "gc", "gd", "ta", "tb", "tc", "td", "ha", "hb", "hc", "hd", "fr", "pd", "pdb",
-         "nb", "nt", "zn", "vss", "zp", "ea", "eb", "ec", "ed", "rc2_2", "rd2_2", "x2p", "x2n",
-         "sa", "", "sb", "sbp", "", "sbn", "stp", "", "stn"],
+        ["ga", "gb", "gc", "gd", "pd", "pdb", "nb", "nt", "zn", "vss", "zp", "ea", "eb", "ec", "ed",
+         "rc2_2", "rd2_2", "x2p", "x2n", "sa", "", "sb", "sbp", "", "sbn", "stp", "", "stn"],
         ["rla_2", "rlb_2", "rlc_2", "rld_2", "vdd", "vr", "fa", "fb", "fc", "fd", "x2p", "x2n",
          "ra2_2", "rb2_2", "zp", "zn", "x1p", "x1n"],
         ["ra1_5", "rb1_5", "fa", "fb", "fc", "fd", "fr", "zn", "zp", "sa", "sb", "vr", "vss"],
-        ["vss", "ta", "tb", "tc", "td", "nt", "nb"],
-        ["vss", "fa", "fb", "fc", "fd", "fr", "ib", "ha", "hb", "hc", "hd", "ga", "gb", "gc", "gd",
-         "nb", "vr", "nt", "pdb", "pd", "vdd"],
-        ["ga", "gb", "gc", "gd", "vss"],
+        ["vss", "nt", "nb"],
+        # the amplifiers' own channel: h and t reach no other
+        ["vss", "ta", "tb", "tc", "td", "ea", "eb", "ec", "ed", "fr", "ha", "hb", "hc", "hd",
+         "ga", "gb", "gc", "gd", "vdd"],
+        ["ga", "gb", "gc", "gd", "vss", "fa", "fb", "fc", "fd", "ib", "nb", "vr", "nt", "pdb",
+         "pd", "vdd"],
         [],
     ]
     # the two nets of each output pair keep a quiet spine or track between them

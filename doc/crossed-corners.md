@@ -155,3 +155,62 @@ At ss_rc_low the integrators need C at 1.35 of nominal and the array ends at 1.3
 stops at the array's end; a wider trim law (a smaller fixed part or a sixth bit) would reach it. The other
 benches were not run again at the crossings after this step's changes (the drawn mirrors of commit 77625d4
 and int1's plates).
+
+## Every block bench again (2026-12-22), and what was mended
+
+Each block bench ran once more at each crossing on the files of commit 6dc4abb, nominal devices, and
+dac_match with its ten samples (`signoff sim benches/crossed.toml BENCH --corner NAME --samples 0`, and
+`signoff sim benches/crossed_core.toml core_thresholds --corner NAME` for the drawn thresholds; the six
+crossings are in benches/crossed_corners.toml, which both files include). The benches: opamp_ac, integ,
+psrr, stability, cmp, clkgen_timing, dacdec, dac_charge, dac_match, bias_dc, rcmon, startup and wake_ramp;
+the summer, critpath, dac and dacbias_loop benches ran in the repairs below. Worst of the two
+temperature ends where a row runs at both:
+
+| row | ss_cold_hv | ff_hot_lv | ss_hot | ff_cold | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|
+| opamp_a0 (dB) | 62.55 | 53.26 | 56.81 | 58.47 | 61.38 | 54.66 |
+| opamp_gbw (MHz) | 398.4 | 355 | 231.9 | 610.6 | 593.9 | 228.3 |
+| int1_gain_error_1mhz (%) | 2.19 | 2.63 | 2.22 | 2.59 | 2.56 | 2.25 |
+| int2_gain_error_100khz (%) | 5.54 | 14.54 | 5.70 | 14.00 | 11.21 | 6.53 |
+| stability_int1_cm (deg) | 71.6 | 63.8 | 65.5 | 67.7 | 53.8 | 73.8 |
+| stability_bias (deg) | 65.5 | 61.0 | 65.8 | 60.8 | 59.2 | 66.7 |
+| cmp_decision (ps) | 140.4 | 164.1 | 226.6 | 102.7 | 223.1 | 123.3 |
+| cmp_saturation (mV) | 154.2 | 92.9 | 103.6 | 147.6 | 79.9 | 109.4 |
+| core_threshold_error (mV, extracted) | 1.85 | 2.99 | 3.73 | 1.92 | 1.71 | 4.71 |
+| bias_sat_margin (mV) | 75.3 | 52.8 | 111.2 | 66.6 | 54.6 | 94.1 |
+| rcmon_trim (%) | 0.64 | 0.76 | 0.64 | 0.76 | 0.81 | 0.70 |
+| wake_ramp_time (us) | 1.100 | 0.988 | 1.107 | 0.975 | 1.107 | 0.988 |
+
+Every row of those benches met at every crossing except: int2_gain_error_100khz at ff, 125 C (ff_hot_lv
+and ff_cold at 125 C; the ff_hot miss, listed); the DAC charge rows of dac_charge (dac_charge_supply 3.1
+to 7.6 %/V, dac_level_error 0.077 to 0.43 %, dac_swap_zero_error 0.044 to 0.42 %, clkgen_window_supply up
+to 287 ps/V; listed, and the bench's figures are in question, below); dac_match's sigma 0.074 to 0.104 %
+(13.2 % at ss_rc_low, below); bias_line_current 24.45 uA at ss_rc_low (the kit's R, as before); and the
+startup bench's bias_ready_early_ramp at ff_hot_lv, mended below. The rows that hold at typical only
+(the typical phase margins, the block powers) are not counted. rcmon's search now lands within 0.81 % at
+every crossing (1.88 % at ff_hot_lv before the replica was built from int1's plates).
+
+Mended, each kept as a row where the crossing is the locked fast hot corner at 1.62 V:
+
+- bias: on the 10 us ramp at ff_hot_lv ready pulsed high for 8 ns near 1.19 V, before the upper check saw
+  vr run high. Ready now also waits for a supply check and rises near 1.48 V; ready_early 0 at ff_hot_lv
+  and at the three corners (row bias_ready_early_ramp_low_supply).
+- clkgen: vddl no longer floats in power-down (0.05 mV; row clkgen_vddl_power_down at both temperature
+  ends).
+- summer: the amplifiers rebuilt (design notes): summer_saturation 65.5 mV at ss_rc_low (46.5), weight_st_x2
+  0.7265 (0.7179) and z_per_code 0.2910 V (0.2875) at ff_hot_lv, and the extracted critical path's flag
+  clear there at -40 C (critpath 3.71 ns); every summer row met at five crossings and the three corners
+  (rows summer_weight_st_x2_low_supply, summer_z_per_code_low_supply, critpath_decision_low_supply).
+
+Still unmet, listed in signoff/pending:
+
+- summer_z_settle 2.056 ns at ss_hot against 2.0 (2.025 before): the row now runs at both temperature ends,
+  so ss_cold at 125 C, which is ss_hot, holds it as an open row.
+- DAC (dac bench): dac_wake at ss_cold_hv 1.499 / 1.825 us, ss_hot 1.218, ss_rc_low 1.122 / 1.189,
+  ff_rc_high 2.656 / 1.743 (-40 / 125 C); at ff_rc_high, -40 C the settled flag falls again after it rose
+  and the units are 10.6 % low at 3 us, and at 125 C the unit error is 1.139 %; at ss_rc_low the units run
+  out of gate drive (vgi 0.050 V, dac_saturation 4.1 mV, dac_match sigma 13.2 %). Three recorded attempts
+  on dacbias did not hold at the locked corners; the unit's own size is the next step (design notes).
+- dac_charge: a bench repair found that the deck's default step control reads the level and swapped-zero
+  errors several times their converged values (design notes), so its crossed figures above are not the
+  circuit's.

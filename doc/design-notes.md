@@ -64,6 +64,34 @@ and leave the pairs 76 mV at ss_cold.
 
 ## Summer, quantizers and DAC
 
+**The summer's amplifiers at the crossed corners.** At ss, 1.62 V, -40 C with R and C low the reference
+side of each regulated-node amplifier (xbb) kept 46.5 mV of saturation margin, its drain one pfet Vsg
+below vdd at the mirror diode; at ff, 1.62 V, 125 C the amplifiers' DC gain was 11.4 (the short mirror
+pfet's gds, 28.6 uS against the pair's 3.2 uS), so the regulated node moved 1.9% of x2 and weight_st_x2
+read 0.7179 (0.72 to 0.76) and Z's step 0.2875 V a code (at least 0.288), which also tripped the extracted
+critical path's flag at -40 C (benches/crossed.toml, 2026-12-22). Tried, each by hand on the bench deck:
+bleed pfets into the mirror nodes (12 uA of 20: weight 0.7263, margin 114.9 mV, but the Z step at ss,
+125 C slowed from 2.025 to 2.13 ns); bleeds with a 60 uA tail (the tails' margin fell to 51.0 mV, Z step
+1.935 ns); a wider pair or a longer common gate (the Z step 2.09 to 2.22 ns). The extracted critical path
+showed the real speed limit: each 20 uA follower's pole (about 200 uS into 180 fF of extracted fa, ea and
+the pair's gates, near 175 MHz, at the crossover), which the stability bench leaves out since it opens
+the loop at ea. Kept: the followers at 40 uA (w 40), the pair at 30 uA a side on a 60 uA tail, bleeds of
+18 uA into h and g (the mirror carries 12 uA), and the compensation at g from 128 to 224 fF; in the layout
+each pair sits by its tail under its own mirror (h 76-91 fF to 19 fF, t 116-148 to 62 fF, core 451 x
+424 um from 476 x 422). With 128 fF the extracted sT at ss_cold, -40 C levelled at 0.2852 V a code for 5
+to 7 ns after B's edge and crept to 0.2908 V by 10 ns (the schematic settles clean; stripping every
+coupling capacitor from the extracted netlist removes the creep, stripping any one group does not; not
+traced further): 96 to 256 fF gave 0.2830 to 0.2886 V, and 224 fF is the smallest that keeps
+core_z_per_code. After (`signoff sim benches/crossed.toml|signoff/goava.toml summer|critpath`, 2026-12-22):
+every summer row met at the three corners and five crossings; saturation 65.5 mV at ss_rc_low; weight
+0.7265 and Z step 0.2910 V at ff_hot_lv; HD3 of sT there at -40 C 60.1 dB (53.0); extracted critical path
+4.70 ns at ss_cold (4.82 to 4.89), flag clear at ff_hot_lv; pm_summer 72.4 to 76.8 deg; 1.30 mW at tt
+(0.98). Open: summer_z_settle at ss, 1.62 V, 125 C with R and C high reads 2.056 ns against 2.0 (2.025
+before; 1.817 with 128 fF), the price of the larger plate until the extracted creep is found; and
+core_z_per_code at ss_cold, -40 C holds with 0.5 mV to spare (0.28848 V). The rows
+summer_weight_st_x2_low_supply, summer_z_per_code_low_supply and critpath_decision_low_supply keep the
+ff, 1.62 V case at the fast hot corner.
+
 **Latch shorted through its input pair.** While latched, the falling node went below the pair's common
 source, both input devices conducted and pulled the high node to about 1 V, so the hold latch glitched.
 pfet isolation switches now open the pair from the latch while ck is high.
@@ -167,6 +195,32 @@ them, the codes read 0.260 / 0.308 / 0.352% (tt / ss_cold / ff_hot), swapped zer
 figures (ss_cold, 6.25 ns later: 0.199%, 9.68 %/V, 72.3 ps/V), so the deck keeps the latches' own inputs.
 Against limits of 0.034% and 0.011% the bench needs a code source that switches only at a fixed phase of
 the count; not built yet.
+
+**Open: dac_wake over 1 us; the units out of gate drive at ss, 1.62 V, -40 C with R and C low.** Where the
+wake goes (dac bench, `signoff sim signoff/goava.toml|benches/crossed.toml dac`, 2026-12-22): int1's unit
+alone, its gate driven by an ideal step to the final vgi, takes 0.66 us to come within 1% at ss_cold,
+125 C (0.56 us with 0.2 V more overdrive), which leaves about 0.3 us for dacbias. The reference loop (vr)
+crosses over at 0.46 to 0.66 MHz with 1.3 to 2 of gain margin near 3 MHz (the long replica stack's lag),
+and its DC gain is 20 at ff, 125 C with R and C high, where the follower lifts x until the replica nears
+triode; at the hand-over vr is 20 mV (ss_cold, 125 C) to 40 mV (ff, 125 C, R and C high) off, 10 to 20%
+of the units' current, and the line loop's C_z takes the units' lag in with it (3 mV on C_z is 1%),
+leaving a tail of 0.5 us or more. Three recorded attempts, none kept: (1) R_z of the reference loop 120 to
+60 kohm: tt 0.770/0.958 us (-40/125 C, from 1.015/1.043), ff, 1.98 V, 125 C, R and C high 1.106/1.125
+(from 2.656/1.743), but ff_hot 125 C 1.197 (0.941) and ss_cold -40 C 1.022 (0.897), ss_cold 125 C still
+1.049; (2) R_z 90 kohm and a kick switch of w 4: ss_cold 125 C 1.084, the ff crossing with R and C high
+2.80/1.66; (3) a wider follower, a smaller reference C, a shunt plate at x, vr held at vdd in power-down,
+the replica's gate on vgi, the hand-over 0.05 or 0.2 us after ok, C_z doubled: 1.4 to 2.8 us at the worst
+end. The figure moves 0.3 to 0.5 us for small changes, since it is set by where the ringing reference and
+the units' lag stand at ow, not by one time constant. At ff, 1.98 V, -40 C with R and C high the flag
+trips on the ringing reference, vgi is left high, the line loop's 8 to 10 uA pull-down lowers it at 0.067
+V/us, the flag falls again (ok_drops 1) and the units are still 10.6% low at 3 us; dac_settled_flag now
+runs at both temperature ends. At ss, 1.62 V, -40 C with R and C low the units need 7.56 uA (vref/R, 22%
+over nominal) and a unit of w 29.58, l 20 gives 9.37 uA with vgi at 0 V, so vgi sits at 0.050 V and the
+line's pull-down xm35 keeps 4.1 mV of margin; vgi of 0.1 V needs w 40 at l 20 or l 15 at w 29.58 (0.103
+V; its unit alone would wake in 0.45 us), at 25% less gate area (about 1.15 times the mismatch) or more
+capacitance at node c. Not changed: the unit's size is typed in goava.sp and again in seven benches
+(dac, dac_charge, dac_match, the sndr bench's dac, integ and jitter decks, the dacbias stability deck), and
+its trade against dac_channel_mismatch and the charge per window is open.
 
 **vddl floated up in power-down (mended).** clkgen's header leaked vddl up while pd was high: 0.171 V at
 tt, 27 C, 1.253 V at tt, 125 C and 0.071 V at ff_hot with dac_charge's loads (clkgen, two dacdec, the kit
