@@ -2,18 +2,18 @@
 * unit joining and the unit leaving outp, at vdd and at vdd stepped 2.5% toward the middle of the
 * specification's range (up from 1.62 V and 1.8 V, down from 1.98 V), so that both runs stay inside it
 * Lines from the bias block, vddl from clkgen's header, units into virtual grounds at 0.35 V. Codes come
-* from the count, as the comparators' do: kit flops on vddl, clocked by ckb (B) and ckt (T) and started
-* from rstb, shift a one-hot pulse, and kit latches on hb and ht hold them; B and T run the same
-* sequence, one window a period: 0, +1, -1, 0, 0 (the last two zeros of opposite swap state). Nothing in
-* the code path is timed by a fixed-time source, so the figures do not follow where the count starts.
-* clkgen leaves power-down at 2.35 ns. The windows are found from the selects, not from rstb (the count's
-* first edge after wake-up differs by a clk edge between runs: ss_cold, mismatch samples): the first fall
-* of unit a's select after the -1 code leaves its source flop opens window 2, and each period starts
-* 3.125 ns before its window opens. The +1 window, the swapped zero and the count of select edges in the
-* read periods are checked against that grid; if any is off, the charge figures are not printed. Windows
-* 1 to 4 are read: window 0 holds the units' start from the operating point. A window's charge is the
-* unit's outp charge over the period around it. The gate line's drift over the read periods is printed
-* (vgi_drift_mv).
+* from the count, as the comparators' do: kit flops on vddl, clocked by ckb (B) and ckt (T), released a
+* little after rstb and armed as the count enters its phase 3, shift a one-hot pulse, and kit latches on
+* hb and ht hold them; B and T run the same sequence, one window a period: 0, +1, -1, 0, 0 (the last two
+* zeros of opposite swap state). Nothing in the code path is timed by a fixed-time source, so the codes
+* follow the count wherever it starts. clkgen leaves power-down at 2.35 ns. The windows are found from
+* the selects, not from rstb (the count's first edge after wake-up differs by a clk edge between runs:
+* ss_cold, mismatch samples): the first fall of unit a's select after the -1 code leaves its flop opens
+* window 2, and each period starts 3.125 ns before its window opens. The +1 window, the swapped zero and
+* the count of select edges in the read periods are checked against that grid, and the +1 window against
+* rstb; if any is off, the charge figures are not printed. Windows 1 to 4 are read: window 0 holds the
+* units' start from the operating point. A window's charge is the unit's outp charge over the period
+* around it. The gate line's drift over the read periods is printed (vgi_drift_mv).
 vdd vdd 0 {vdd}
 vpdl pdls 0 0
 rpdl pdls pdl 1k
@@ -44,20 +44,26 @@ xdt vddl 0 ck rstb jt qt1 qt0 sat sant sbt sbnt dacdec
 cck ckb 0 60f
 cckt ckt 0 60f
 
-* codes from the count. arm rises at ckb's first fall after rstb, when the count enters its third
-* phase: ckb's flop is not reset, so ckb may be high or low at rstb, but it falls only once the count
-* runs. At the next rise of each channel's clock the one-hot pulse (arm and not yet s) is taken, so +1
-* is held in window 1 and, shifted one flop on, -1 in window 2; the codes are the flops' own outputs,
-* as the comparators' are (q1 = +1, q0 = not -1), and switch only a clock-to-Q after ckb or ckt.
-xca ckb vddl rstb 0 0 vddl vddl arm sky130_fd_sc_hd__dfrtn_1
-xsb ckb arm rstb 0 0 vddl vddl sb sbn sky130_fd_sc_hd__dfrbp_1
+* codes from the count. Every vddl flop can come up in either state while vddl rises (6 ns at ss_cold,
+* after rstb at 5.0 ns): ckb's flop, which has no reset, glitched high and low at the first ck edge, and
+* jt fell once during one tt run's wake-up, and either edge armed the codes a period early, into window
+* 0. So the code flops are held in reset until rstd, rstb taken on two more clk falls by flops on vdd
+* (as clkgen's rstb flop), when vddl and the count have settled; arm then rises as jt (the count's j1)
+* next falls, as the count enters phase 3. At the next rise of each channel's clock the one-hot pulse
+* (arm and not yet s) is taken, so +1 is held in the next window and, shifted one flop on, -1 in the
+* one after; the codes are the flops' own outputs, as the comparators' are (q1 = +1, q0 = not -1), and
+* switch only a clock-to-Q after ckb or ckt.
+xr1 clk vdd rstb 0 0 vdd vdd r1 sky130_fd_sc_hd__dfrtn_1
+xr2 clk r1 rstb 0 0 vdd vdd rstd sky130_fd_sc_hd__dfrtn_1
+xca jt vddl rstd 0 0 vddl vddl arm sky130_fd_sc_hd__dfrtn_1
+xsb ckb arm rstd 0 0 vddl vddl sb sbn sky130_fd_sc_hd__dfrbp_1
 xgb arm sbn 0 0 vddl vddl gb sky130_fd_sc_hd__and2_1
-xpb ckb gb rstb 0 0 vddl vddl db1 sky130_fd_sc_hd__dfrtp_1
-xmb ckb db1 rstb 0 0 vddl vddl mb db0 sky130_fd_sc_hd__dfrbp_1
-xst ckt arm rstb 0 0 vddl vddl st stn sky130_fd_sc_hd__dfrbp_1
+xpb ckb gb rstd 0 0 vddl vddl db1 sky130_fd_sc_hd__dfrtp_1
+xmb ckb db1 rstd 0 0 vddl vddl mb db0 sky130_fd_sc_hd__dfrbp_1
+xst ckt arm rstd 0 0 vddl vddl st stn sky130_fd_sc_hd__dfrbp_1
 xgt arm stn 0 0 vddl vddl gt sky130_fd_sc_hd__and2_1
-xpt ckt gt rstb 0 0 vddl vddl dt1 sky130_fd_sc_hd__dfrtp_1
-xmt ckt dt1 rstb 0 0 vddl vddl mt dt0 sky130_fd_sc_hd__dfrbp_1
+xpt ckt gt rstd 0 0 vddl vddl dt1 sky130_fd_sc_hd__dfrtp_1
+xmt ckt dt1 rstd 0 0 vddl vddl mt dt0 sky130_fd_sc_hd__dfrbp_1
 xhb1 db1 hb 0 0 vddl vddl qb1 sky130_fd_sc_hd__dlxtp_1
 xhb0 db0 hb 0 0 vddl vddl qb0 sky130_fd_sc_hd__dlxtp_1
 xht1 dt1 ht 0 0 vddl vddl qt1 sky130_fd_sc_hd__dlxtp_1
@@ -91,10 +97,17 @@ cw6 sant 0 10f
 cw7 sbt 0 10f
 cw8 sbnt 0 10f
 
-.options method=gear
+* numerics: the figures are differences of about 0.03 fC in 77 fC and of a fraction of a ps. At the
+* defaults (reltol 1e-3, steps up to 200 ps) they moved with any change of the time steps: at tt the
+* same windows read 0.10 to 0.27% level error and 0.18 to 0.35% swapped zero as the count's start moved,
+* and a window width moved 12 ps. At reltol 1e-4 and steps up to 20 ps, moving the count's start by one
+* and two clk periods moves no figure by more than 0.001% (level), 0.002% (swapped zero), 0.01 %/V and
+* 0.01 ps/V (tt, ss_cold); at tt, reltol 1e-5 with 200 ps steps agrees within 0.007% (level), 0.001%
+* (swapped zero), 0.08 %/V and 1.1 ps/V (hand runs of 2026-12-22).
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) v(vgi) rstb db0 dt0 sab sanb sbb sat sbt sbnt
+save v(vdd) v(vgi) rstb rstd db0 dt0 sab sanb sbb sat sbt sbnt
 save i(vb1a) i(vb1b) i(vt1a) i(vt1b) i(vb2a) i(vb2b) i(vt2a) i(vt2b)
 op
 let supply = v(vdd)
@@ -118,13 +131,14 @@ dowhile $run < 2
   set vrun = "$&vrun"
   alterparam vdd = $vrun
   reset
-  tran 20p 160n 0 200p
+  tran 20p 160n 0 20p
   let th = $vrun / 2
   * window 2 (-1) of B and of T from unit a's select after the -1 code leaves its flop (q0 falls);
   * period k of B starts at tb + 25 ns k
   meas tran t_rst when v(rstb)=$&th rise=1
-  meas tran c_b when v(db0)=$&th fall=1 from=$&t_rst
-  meas tran c_t when v(dt0)=$&th fall=1 from=$&t_rst
+  meas tran t_rd when v(rstd)=$&th rise=1
+  meas tran c_b when v(db0)=$&th fall=1 from=$&t_rd
+  meas tran c_t when v(dt0)=$&th fall=1 from=$&t_rd
   meas tran t_b when v(sab)=$&th fall=1 from=$&c_b
   meas tran t_t when v(sat)=$&th fall=1 from=$&c_t
   let tb = t_b - 53.125n
@@ -162,6 +176,9 @@ dowhile $run < 2
   let f = t_t + 3.125n
   meas tran s_t when v(sat)=$&th fall=1 from=$&f
   let off = abs(p_b - t_b + 25n) gt 1n
+  * window 1 opens 34.4 ns after rstb or later (the count's first edge is 3.1 ns after rstb at the
+  * earliest); before 28 ns the codes were armed before the count ran
+  let off = off + ((p_b - t_rst) lt 28n)
   let off = off + (abs(p_t - t_t + 25n) gt 1n)
   let off = off + (abs(s_b - t_b - 25n) gt 1n) * (abs(s_b - t_b - 50n) gt 1n)
   let off = off + (abs(s_t - t_t - 25n) gt 1n) * (abs(s_t - t_t - 50n) gt 1n)
