@@ -74,8 +74,9 @@ First round
      - High
      - Cascoded units with the gate line referenced to vdd; windows from same-polarity edges through
        matched cells; a supply-sensitivity block run feeds the model.
-     - clkgen_window_supply (met); dac_supply_sensitivity and dac_charge_supply (unmet, listed with their
-       attempts); the gate line now rides vdd, the units themselves carry the rest. The sndr bench
+     - clkgen_window_supply (met); dac_charge_supply (met at tt and ff_hot, 1.236 %/V at ss_cold since
+       the bench's codes follow the count and its step control converged; listed); dac_supply_sensitivity
+       (unmet, listed with its attempts); the gate line now rides vdd, the units themselves carry the rest. The sndr bench
        measures every DAC's charge per volt at the corner and the model takes it with 30 mV of 1 MHz
        ripple (term_ripple_dac_dbfs).
    * - D9
@@ -199,8 +200,9 @@ Third round: the first transistor cut
        0.34%.
      - High
      - Complementary selects from dacdec through identical drivers.
-     - dac_charge: dac_level_error and dac_swap_zero_error miss at every corner (listed); the sndr bench
-       gives the model each DAC's +1, -1 and zero charges (term_dac_levels_dbfs).
+     - dac_charge: with converged step control dac_level_error misses at tt only (0.037 %) and
+       dac_swap_zero_error at tt and ss_cold (listed); the sndr bench gives the model each DAC's +1, -1
+       and zero charges (term_dac_levels_dbfs), from the same code source and step control.
    * - T7
      - The dac bench took ideal currents and its own vddl.
      - Medium
@@ -295,5 +297,8 @@ Found in later runs
      - dac_charge placed its windows from rstb, which slipped by a clk edge in a mismatch sample and at
        ss_cold's 1.62 V step, and read window 0.
      - Medium
-     - Windows found from the unit selects, checked by count; window 0 not read.
-     - dac_charge (window_faults); the DAC rows stay listed.
+     - Windows found from the unit selects, checked by count; window 0 not read; the codes from kit flops
+       on the count, not fixed-time sources, and steps of 20 ps at reltol 1e-4, so that moving the count's
+       start by one or two clk periods moves no figure by more than 0.002 %.
+     - dac_charge (window_faults, which also flags codes armed before the count ran); the DAC rows
+       that still miss stay listed.

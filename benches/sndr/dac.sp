@@ -1,9 +1,9 @@
 * sndr dac: each integrator DAC's charge per RZ window for +1, -1 and both zeros, through clkgen,
 * dacdec and dac_cell from the bias block, at vdd and at vdd stepped 2.5% toward mid-range
-* The stimulus is the dac_charge bench's: codes 0, +1, -1, then zeros, one window a period. The windows
-* are found from the selects, not from rstb: the first fall of unit a's select after the -1 code reaches
-* the hold latches opens the -1 window (the counter's phase after wake-up differs between mismatch
-* samples by a clk edge). A window's period starts 3.125 ns before it opens. Windows 1 (+1), 2 (-1), 3 and
+* The stimulus is the dac_charge bench's: codes 0, +1, -1, then zeros, one window a period, from kit
+* flops on ckb and ckt that follow the count. The windows are found from the selects, not from rstb: the
+* first fall of unit a's select after the -1 code leaves its flop opens the -1 window (the counter's phase
+* after wake-up differs between mismatch samples by a clk edge). A window's period starts 3.125 ns before it opens. Windows 1 (+1), 2 (-1), 3 and
 * 4 (zeros, opposite swap states: the swap flop toggles at every zero) are read; window 0 may hold the
 * units' start from the operating point. Each unit's outp and outn go to their own meters at 0.35 V, so
 * a window's differential charge is read whole; every unit is its own instance. The stepped run reads
@@ -14,10 +14,7 @@ vpdl pdls 0 0
 rpdl pdls pdl 1k
 vpd pds 0 pwl(0 {vdd} 2.3n {vdd} 2.4n 0)
 rpd pds pd 1k
-* vddl held low in power-down by a bench switch: at 125 C the header's leakage floats vddl to about
-* 1.25 V at the operating point, and the units' drivers waking from there kick vgi down by about 70 mV,
-* which the line loop takes about 2 us to restore, while the windows here are read within 160 ns
-xvl vddl pds 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* clkgen holds vddl at vss in power-down, so the units' drivers wake from off
 vvref vrs 0 1.0
 rvref vrs vref 1k
 cvref vref 0 10p
@@ -41,12 +38,26 @@ xdt vddl 0 ck rstb jt qt1 qt0 sat sant sbt sbnt dacdec
 cck ckb 0 60f
 cckt ckt 0 60f
 
-* codes: B's data change at 29.2 ns + 25 ns k, T's at 35.4 ns + 25 ns k, clear of every latch
-* window for n0 from 1 to 3
-vqb1 db1 0 pwl(0 0 29.2n 0 29.3n {vdd} 54.2n {vdd} 54.3n 0)
-vqb0 db0 0 pwl(0 {vdd} 54.2n {vdd} 54.3n 0 79.2n 0 79.3n {vdd})
-vqt1 dt1 0 pwl(0 0 35.4n 0 35.5n {vdd} 60.4n {vdd} 60.5n 0)
-vqt0 dt0 0 pwl(0 {vdd} 60.4n {vdd} 60.5n 0 85.4n 0 85.5n {vdd})
+* codes from the count. Every vddl flop can come up in either state while vddl rises (6 ns at ss_cold,
+* after rstb at 5.0 ns): ckb's flop, which has no reset, glitched high and low at the first ck edge, and
+* jt fell once during one tt run's wake-up, and either edge armed the codes a period early, into window
+* 0. So the code flops are held in reset until rstd, rstb taken on two more clk falls by flops on vdd
+* (as clkgen's rstb flop), when vddl and the count have settled; arm then rises as jt (the count's j1)
+* next falls, as the count enters phase 3. At the next rise of each channel's clock the one-hot pulse
+* (arm and not yet s) is taken, so +1 is held in the next window and, shifted one flop on, -1 in the
+* one after; the codes are the flops' own outputs, as the comparators' are (q1 = +1, q0 = not -1), and
+* switch only a clock-to-Q after ckb or ckt.
+xr1 clk vdd rstb 0 0 vdd vdd r1 sky130_fd_sc_hd__dfrtn_1
+xr2 clk r1 rstb 0 0 vdd vdd rstd sky130_fd_sc_hd__dfrtn_1
+xca jt vddl rstd 0 0 vddl vddl arm sky130_fd_sc_hd__dfrtn_1
+xsb ckb arm rstd 0 0 vddl vddl sb sbn sky130_fd_sc_hd__dfrbp_1
+xgb arm sbn 0 0 vddl vddl gb sky130_fd_sc_hd__and2_1
+xpb ckb gb rstd 0 0 vddl vddl db1 sky130_fd_sc_hd__dfrtp_1
+xmb ckb db1 rstd 0 0 vddl vddl mb db0 sky130_fd_sc_hd__dfrbp_1
+xst ckt arm rstd 0 0 vddl vddl st stn sky130_fd_sc_hd__dfrbp_1
+xgt arm stn 0 0 vddl vddl gt sky130_fd_sc_hd__and2_1
+xpt ckt gt rstd 0 0 vddl vddl dt1 sky130_fd_sc_hd__dfrtp_1
+xmt ckt dt1 rstd 0 0 vddl vddl mt dt0 sky130_fd_sc_hd__dfrbp_1
 xhb1 db1 hb 0 0 vddl vddl qb1 sky130_fd_sc_hd__dlxtp_1
 xhb0 db0 hb 0 0 vddl vddl qb0 sky130_fd_sc_hd__dlxtp_1
 xht1 dt1 ht 0 0 vddl vddl qt1 sky130_fd_sc_hd__dlxtp_1
@@ -88,11 +99,12 @@ cw6 sant 0 10f
 cw7 sbt 0 10f
 cw8 sbnt 0 10f
 
-* KLU: the same charges within 1e-5 of sparse, a third faster
-.options method=gear klu
+* KLU: the same charges within 1e-5 of sparse, a third faster. Step control as in the dac_charge bench,
+* whose figures at reltol 1e-3 and steps up to 200 ps were the simulator's scatter (design notes)
+.options method=gear klu reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) v(vgi) sab sat
+save v(vdd) v(vgi) rstd db0 dt0 sab sat
 save i(vpb1a) i(vnb1a) i(vpb1b) i(vnb1b) i(vpt1a) i(vnt1a) i(vpt1b) i(vnt1b)
 save i(vpb2a) i(vnb2a) i(vpb2b) i(vnb2b) i(vpt2a) i(vnt2a) i(vpt2b) i(vnt2b)
 op
@@ -110,14 +122,18 @@ dowhile $run < 2
   alterparam vdd = $vrun
   reset
   if $run = 0
-    tran 20p 160n 0 200p
+    tran 20p 160n 0 20p
   else
-    tran 20p 110n 0 200p
+    tran 20p 110n 0 20p
   end
   echo "vdd_$run = $vrun"
   let th = $vrun / 2
-  meas tran t_b when v(sab)=$&th fall=1 from=54.3n
-  meas tran t_t when v(sat)=$&th fall=1 from=60.5n
+  * the -1 window of B and of T from unit a's select after the -1 code leaves its flop (q0 falls)
+  meas tran t_rd when v(rstd)=$&th rise=1
+  meas tran c_b when v(db0)=$&th fall=1 from=$&t_rd
+  meas tran c_t when v(dt0)=$&th fall=1 from=$&t_rd
+  meas tran t_b when v(sab)=$&th fall=1 from=$&c_b
+  meas tran t_t when v(sat)=$&th fall=1 from=$&c_t
   let tb = t_b - 53.125n
   let tt = t_t - 53.125n
   let kmax = 5 - 2 * $run

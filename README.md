@@ -237,7 +237,8 @@ rtl/wake_seq_routed.v, which sign-off checks); `make critpath`, `make psrr`, `ma
 startup` run the other benches at typical (`CORNER=ss_cold` for another corner); `signoff sim
 signoff/goava.toml sndr --corner tt` runs the block runs and the model's SNDR; `make signoff` runs the
 whole sign-off of both configurations, as CI does with `bash .ci/run`. The crossed corners of
-doc/crossed-corners.md run by hand with `signoff sim benches/crossed.toml BENCH --corner NAME`. `make
+doc/crossed-corners.md run by hand with `signoff sim benches/crossed.toml BENCH --corner NAME` (the drawn
+core's benches with `benches/crossed_core.toml`; both take the corners from benches/crossed_corners.toml). `make
 record` runs the loop on a -3 dBFS tone for 2,048 samples, hours at one thread, outside CI
 (doc/long-record.md). `python3 doc/plots.py BUILD/signoff/goava/spec LABEL` remakes the datasheet's plots
 from a sign-off run, and `python3 doc/error_budget.py` the error-budget table.

@@ -211,6 +211,17 @@ Still unmet, listed in signoff/pending:
   and the units are 10.6 % low at 3 us, and at 125 C the unit error is 1.139 %; at ss_rc_low the units run
   out of gate drive (vgi 0.050 V, dac_saturation 4.1 mV, dac_match sigma 13.2 %). Three recorded attempts
   on dacbias did not hold at the locked corners; the unit's own size is the next step (design notes).
-- dac_charge: a bench repair found that the deck's default step control reads the level and swapped-zero
-  errors several times their converged values (design notes), so its crossed figures above are not the
-  circuit's.
+- dac_charge: the bench's codes now come from the count and its step control has converged (design
+  notes); its figures at the crossings before that were the simulator's scatter. Run again on the
+  repaired deck (`signoff sim benches/crossed.toml dac_charge --corner NAME --samples 0`, 2026-12-22):
+
+  | row | ss_cold_hv | ff_hot_lv | ss_hot | ff_cold | ss_rc_low | ff_rc_high |
+  |---|---|---|---|---|---|---|
+  | dac_charge_supply (%/V, at most 1) | 0.070 | 0.556 | 0.677 | 0.337 | 1.481 | 0.171 |
+  | dac_level_error (%, at most 0.034) | 0.0498 | 0.0255 | 0.0663 | 0.0176 | 0.0145 | 0.0345 |
+  | dac_swap_zero_error (%, at most 0.011) | 0.0328 | 0.0157 | 0.0168 | 0.0104 | 0.0189 | 0.0090 |
+  | clkgen_window_supply (ps/V, at most 125) | 5.86 | 5.19 | 4.20 | 1.62 | 2.96 | 0.81 |
+
+  The window width now holds everywhere; the charge per volt misses at ss_rc_low only, the level error at
+  ss_cold_hv, ss_hot and ff_rc_high, and the swapped zero at four crossings, as at the locked corners
+  where they stay listed.

@@ -186,15 +186,40 @@ the 40 mV step against 1.8 ps in windows 1, 3 and 4; with the codes one clk peri
 ps/V (next note). The same windows read at 1.06 us instead of 60 ns give 0.150% and 0.147% at tt (0.168%
 and 0.146% without the hold), so a 160 ns read carries up to about 0.03% of settling in the level error.
 
-**Open: dac_charge's figures follow where its code edges fall.** The codes are ideal sources stepping at
-fixed times, so the count's start also moves them against the windows. At ss_cold, the same codes 6.25 ns
-later read a level error of 0.241% against 0.203%, 4.91 against 3.31 %/V and 81.7 against 160.5 ps/V
-(swapped zero 0.046% both). Launched instead from kit flops on ckb and ckt, as the comparators launch
-them, the codes read 0.260 / 0.308 / 0.352% (tt / ss_cold / ff_hot), swapped zero 0.191 / 0.046 / 0.333%,
-0.36 / 4.56 / 0.89 %/V and 2.9 / 30.9 / 47.9 ps/V, but the data edges into those flops still move the
-figures (ss_cold, 6.25 ns later: 0.199%, 9.68 %/V, 72.3 ps/V), so the deck keeps the latches' own inputs.
-Against limits of 0.034% and 0.011% the bench needs a code source that switches only at a fixed phase of
-the count; not built yet.
+**dac_charge's figures were its step control and its code edges (bench fault, mended).** The codes were
+ideal sources stepping at fixed times, so the count's start moved them against the windows (at ss_cold the
+same codes 6.25 ns later read a level error of 0.241% against 0.203%, 4.91 against 3.31 %/V and 81.7
+against 160.5 ps/V); launched from kit flops on ckb and ckt they still moved, since the data into those
+flops were fixed-time sources. The codes now come from the count alone: rstb taken on two more clk falls
+(rstd, two kit flops on vdd) releases the code flops, which arm at the count's next fall of jt and shift
+a one-hot pulse on ckb (B) and ckt (T) into the same hold latches; the measures follow unit a's select
+after the code flops start, and a window fault is raised if the +1 window opens less than 28 ns after
+rstb. Arming on ckb's or jt's first fall failed: at ss_cold rstb rises at 5.0 ns while vddl comes up at 6
+to 7 ns, so the vddl flops wake in either state and ckb glitched (the codes landed in window 0), and in
+one tt supply run jt fell during wake-up; the grid checks could not see it, since the grid follows the
+codes. With the codes locked, the start moved by one and two clk periods still scattered the figures at
+tt (level 0.122 / 0.102 / 0.272%, swapped zero 0.242 / 0.349 / 0.183%, a window width 12 ps): the step
+control. At tt: reltol 1e-3 and steps up to 200 ps (the deck's old setting) read 0.122% level, 0.242%
+swapped zero, 0.79 %/V; reltol 1e-4 alone 0.052%, 0.034%, 0.47 %/V; 20 ps steps alone 0.045%, 0.050%,
+2.86 %/V; both 0.0370%, 0.0273%, 0.20 %/V; reltol 1e-5 0.0437%, 0.0269%, 0.12 %/V. The deck now runs
+reltol 1e-4 with steps up to 20 ps (6.5 minutes at tt, 7.5 at ss_cold, three times as long), with 0.007%
+of level error left between it and reltol 1e-5; with it the start moved by one and two periods changes
+nothing at tt beyond 0.0004 %/V, and at ss_cold at most 0.0010% (level), 0.0017% (swapped zero) and 0.010
+%/V. Before and after, tt / ss_cold / ff_hot (`signoff sim signoff/goava.toml dac_charge --corner X
+--samples 0`, 2026-12-22): level error 0.1305 / 0.2016 / 0.3358% to 0.0370 / 0.0194 / 0.0230% (limit
+0.034%); swapped zero 0.1897 / 0.0451 / 0.2983% to 0.0273 / 0.0204 / 0.0070% (0.011%); charge per volt
+4.145 / 3.287 / 2.842 to 0.203 / 1.236 / 0.122 %/V (1 %/V); window width per volt 102.0 / 160.5 / 54.3 to
+3.11 / 3.21 / 0.81 ps/V (125 ps/V). So the figures of the two notes above, the steering-width sweep among
+them, were read with the old step control and are mostly the simulator's scatter. Three mismatch samples
+at tt read level errors of 1.53 / 1.03 / 0.78% and swapped zeros of 1.52 / 1.03 / 0.79%, forty times the nominal
+figures, from the units' mismatch (not traced further; the rows are judged on nominal devices). The sndr bench's DAC deck now takes the same code source and step
+control (`signoff sim signoff/goava.toml sndr --corner tt --samples 5`, 2026-12-22): the model's SNDR at
+tt reads 55.55 / 53.75 dB at -40 / 125 C (55.52 / 53.76 with the old deck, same day), and in samples 1 to
+5 53.08, 53.30, 54.76, 52.20 and 53.30 dB against 54.1, 52.4, 54.1, 55.8 and 49.6 in the CI run on
+a7bb0c2; so the samples' channel-mismatch figures read before, and the note on node c below that rests
+on them, came from the old step control. Open: clkgen's rstb rises before vddl is up at ss_cold, so the count's first edge after
+wake-up is not a fixed phase of rstb (the count slips one edge there); the sequencer's and dacdec's start
+after reset were not looked at again for it.
 
 **Open: dac_wake over 1 us; the units out of gate drive at ss, 1.62 V, -40 C with R and C low.** Where the
 wake goes (dac bench, `signoff sim signoff/goava.toml|benches/crossed.toml dac`, 2026-12-22): int1's unit
@@ -492,7 +517,7 @@ the array ends at 1.33 (code 31): int2 sits 1.28% under the aim, int1 0.87%. Rea
 (a smaller fixed part or a sixth bit), which is the datasheet's and the model's trim law. tt's +0.9% is half
 of the 2.2% step.
 
-**Open: channel mismatch in the samples.** The sndr bench (CI run of 2026-12-22) read int1's B and T DACs 1.4%
+**Open: channel mismatch in the samples.** (Every figure in this note was read with the DAC decks' old step control, reltol 1e-3 and steps up to 200 ps, which the dac_charge note above shows to scatter by several tenths of a percent; the mechanism's check with 100 fF added at c stands, its sizes are to be read again.) The sndr bench (CI run of 2026-12-22) read int1's B and T DACs 1.4%
 apart in mismatch sample 5 at tt (dac_b1_plus 1.019, dac_t1_plus 1.005; 49.55 dB, channel term -55.6 dBFS) and
 0.7% in sample 2. The cause is each unit's node c, not the static currents, the select windows or the bench. c
 sits one Vsg of the on steering device above its grounded gate, so the pair's Vsg mismatch steps c by dVc when
