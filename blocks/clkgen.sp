@@ -24,10 +24,12 @@ xl4 vss vddl vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 m=48 ad=2.9 as=2.9 pd=20.5
 * clock into the vddl domain
 xl5 ckn vss vss vddl vddl ck sky130_fd_sc_hd__clkinv_4
 
-* counter reset: rstb rises at the first ck fall (ckn rise) after pd, so the count starts from 00
-* half a period before its first edge. The flop sits on vdd and is clocked from the vdd side, so
-* that it is held in reset in power-down without a floating input.
-xl38 ckn vdd pdb vss vss vdd vdd rstb sky130_fd_sc_hd__dfrtp_1
+* counter reset: rstb rises at the second ck fall (ckn rise) after pd, so the count starts from 00
+* half a period before its first edge. The flops sit on vdd and are clocked from the vdd side, so
+* that they are held in reset in power-down without a floating input. At the first fall vddl, rising
+* from vss behind the header, was still under 0.6 V at ss, -40 C, and the count came up a phase off.
+xl38 ckn vdd pdb vss vss vdd vdd rs1 sky130_fd_sc_hd__dfrtp_1
+xl39 ckn rs1 pdb vss vss vdd vdd rstb sky130_fd_sc_hd__dfrtp_1
 
 * Johnson counter: (j0, j1) = 10, 11, 01, 00 in phases 0 to 3
 xl6 ck j1n rstb vss vss vddl vddl j0 j0n sky130_fd_sc_hd__dfrbp_1

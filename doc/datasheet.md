@@ -76,9 +76,10 @@ capacitors, and are marked so.
 
 Drive inp and inn from a source of about 0.5 kohm per side at 0.35 V common mode. vref must be 1.0 V; it
 sets full scale through the DAC currents (I = vref/R). While pd is high the bias is off, clk is gated at
-clkgen's first gate (the data clock and the sequencer's clock stop low), the clocked logic sits behind a
-header, and the sequencer holds int_rst high and valid low. After pd falls, bias-ready waits for the bias
-lines and for the DAC gate line's settled flag; the sequencer passes the release through a two-flop
+clkgen's first gate (the data clock and the sequencer's clock stop low), the clocked logic's supply
+behind its header is held at vss, and the sequencer holds int_rst high and valid low. After pd falls, bias-ready waits
+for the bias lines, for vdd above about 1.48 V (a supply check against vref) and for the DAC gate line's
+settled flag; the sequencer passes the release through a two-flop
 synchroniser on the 40 MHz channel clock, holds the integrators in reset for 24 more periods and raises valid
 16 periods after their release. The same sequence runs after a supply ramp with pd low, since the sequencer
 is held in asynchronous reset until bias-ready: valid within 1.23 us of the ramp's end (wake_ramp bench,
@@ -162,5 +163,6 @@ moves 6 to 10 %/V with the supply at 1 MHz and their charge per window 2.8 to 4.
 ss_cold, 125 C. int2 leaks 14% at 100 kHz at ff, 125 C. The ideal loop reads 0 for inputs below about
 0.0041 FS (2 mV), and with the block runs' offsets and leak the band reaches 0.21 to 0.34 % FS in the model:
 quantizer dither is needed. At the crossed corner ss, 1.62 V, -40 C with R and C low the DAC units run out
-of gate drive (doc/crossed-corners.md). clkgen's header lets its logic supply float up while pd is high
-(1.25 V at tt, 125 C).
+of gate drive, and at ff, 1.98 V, -40 C with R and C high the DAC gate line's settled flag falls again
+after it rose and the units are 10.6% low 3 us after pd falls; the summer's Z step settles in 2.056 ns at
+ss, 1.62 V, 125 C against 2 ns (doc/crossed-corners.md).

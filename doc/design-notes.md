@@ -258,7 +258,12 @@ off current: clkgen_timing reads vddl 0.05 mV in power-down at tt and ff_hot, 12
 power-down current at ff_hot, 125 C (65.62 before), and dac_charge at tt, 125 C, without the bench nfet
 that held vddl before, reads a gate-line drift of 0.013 mV over the read periods (hand runs of
 2026-12-22, `signoff sim signoff/goava.toml clkgen_timing|dac_charge --corner tt|ff_hot --at temp=125`).
-The row clkgen_vddl_power_down (at most 50 mV, both temperature ends) keeps it.
+The row clkgen_vddl_power_down (at most 50 mV, both temperature ends) keeps it. With vddl now rising from vss
+the CI run on 3a53b38 read 27 phase errors in clkgen_timing at ss_cold, -40 C: rstb rose at the first ck
+fall after pd, when vddl was still under 0.6 V behind the header, and the count came up a phase off (a
+hand copy of that run without the pull-down read 0). rstb now rises at the second ck fall (two flops on
+vdd): phase_errors 0 at tt, ss_cold and ff_hot at both temperature ends (hand runs, `signoff sim
+signoff/goava.toml clkgen_timing --corner X`).
 
 **The kit's pw2nd diode stalled the loop.** The whole loop stopped at wake-up with "Timestep too small" on a
 DAC stack node (0.49 us at ff_hot, 0.62 us at ss_cold, 0.75 us at tt). The stacks' clamps were
