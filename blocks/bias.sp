@@ -46,9 +46,12 @@ xr3 gb vpc vss sky130_fd_pr__res_high_po_0p35 l=23
 * reference OTA, nfet inputs at 1.0 V
 * sense resistor: also the loop-break point of the stability bench
 xr4 vr fb vss sky130_fd_pr__res_high_po_0p35 l=5
-* pair: weak inversion, gm/ID 24 at 0.1 uA/um, L 1 (gmid_nfet_ss_cold.csv); tail 0.32 V at ss_cold
-xm9 o1 fb ts vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm10 vgp vref ts vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* pair: W/L 1 at 1.5 uA, gm/ID 18 at its ss_cold, 1.62 V operating point: the same 16 um2 as the
+* former w 16, L 1 pair, so the same offset. Its higher V_GS puts the tail at 0.24 V (was 0.32 V), so xm10
+* keeps 0.17 V under vgp (0.42 V at 1.62 V) and a gm/gds of 62 (31 at 0.10 V): vr moved 0.33 mV for
+* 40 mV of vdd there, every line 0.72 %/V; now 0.17 mV and 0.32 %/V (DC, ss_cold)
+xm9 o1 fb ts vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm10 vgp vref ts vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm11 ts vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * load: L 1 for gain, gm/gds 170 (gmid_pfet_ss_cold.csv)
 xm12 o1 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

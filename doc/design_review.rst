@@ -74,8 +74,8 @@ First round
      - High
      - Cascoded units with the gate line referenced to vdd; windows from same-polarity edges through
        matched cells; a supply-sensitivity block run feeds the model.
-     - clkgen_window_supply (met); dac_charge_supply (met at tt and ff_hot, 1.236 %/V at ss_cold since
-       the bench's codes follow the count and its step control converged; listed); dac_supply_sensitivity
+     - clkgen_window_supply (met); dac_charge_supply (met at every corner since the reference OTA's pair
+       keeps its gain at 1.62 V; it read 1.236 %/V at ss_cold before); dac_supply_sensitivity
        (unmet, listed with its attempts); the gate line now rides vdd, the units themselves carry the rest. The sndr bench
        measures every DAC's charge per volt at the corner and the model takes it with 30 mV of 1 MHz
        ripple (term_ripple_dac_dbfs).

@@ -221,6 +221,21 @@ on them, came from the old step control. Open: clkgen's rstb rises before vddl i
 wake-up is not a fixed phase of rstb (the count slips one edge there); the sequencer's and dacdec's start
 after reset were not looked at again for it.
 
+**The units' charge per volt at ss_cold was the reference OTA's gain.** dac_charge_supply read 1.236 %/V
+at ss_cold against 1 %/V. In a DC hand deck at ss, -40 C, R and C high (bias, dacbias and one unit into
+0.35 V, vdd stepped 1.62 to 1.6605 V), one unit's current moved 0.72 %/V and bias's sourced line ip 0.75
+%/V: the units follow ip through the line loop, and ip followed vr, which rose 0.33 mV (0.9991 to 0.9995
+V). The reference OTA's right input, xm10 (w 16, L 1), had its drain on vgp (0.42 V at 1.62 V) and its
+source on the tail at 0.32 V, so 0.10 V across it and a gm/gds of 31; vgp must follow vdd, and with that
+gain the OTA gave up a third of a millivolt. A pair of the same area with a higher V_GS drops the tail:
+w 4, L 4 puts it at 0.24 V, xm10 at 0.17 V and gm/gds 62, and the unit's DC sensitivity falls to 0.32 %/V
+(w 8, L 2: 0.40; w 4, L 2: 0.27 %/V at half the area, so a larger offset). Kept w 4, L 4. After, by
+`signoff sim signoff/goava.toml BENCH --corner X` (2026-12-22): dac_charge at ss_cold 0.694 %/V (level
+error 0.0088%, swapped zero 0.0249%), at tt 0.185 %/V (0.0342%, 0.0312%), at ff_hot 0.138 %/V (0.0183%, 0.0062%);
+bias_sat_margin 61.4 mV at ss_cold (58.6 before), the bias loop's phase margin 71.7 and 75.6 deg at
+ss_cold's two ends, startup's rows at ss_cold and ff_hot and bias_dc at tt, ff_hot and the six crossed
+corners as before (bias_line_current still 24.45 uA at ss_rc_low, the kit's R).
+
 **Open: dac_wake over 1 us; the units out of gate drive at ss, 1.62 V, -40 C with R and C low.** Where the
 wake goes (dac bench, `signoff sim signoff/goava.toml|benches/crossed.toml dac`, 2026-12-22): int1's unit
 alone, its gate driven by an ideal step to the final vgi, takes 0.66 us to come within 1% at ss_cold,
