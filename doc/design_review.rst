@@ -55,8 +55,8 @@ First round
      - High
      - int1's units at 0.07% (about 1,500 um2 each), matched windows, unit swapping at zero codes, and a gate
        line brought up fast at wake-up.
-     - dac_match (dac_channel_mismatch: sigma 0.088% over 10 samples against 0.07%, listed); dac (unit
-       currents, gate-line wake, met); sndr_model_mismatch, the model on each sample's own DAC charges,
+     - dac_match (dac_channel_mismatch: sigma 0.0427% over 10 samples against 0.07%, met in the CI run on 4ef7719; the units are sized for 0.072%, so the margin is the draws'); dac (unit
+       currents met; the gate line's wake, dac_wake, unmet and listed); sndr_model_mismatch, the model on each sample's own DAC charges,
        thresholds and PSRR from the sndr bench's block runs (unmet, listed: in the samples each unit's
        node c, stepped by the steering pair's Vsg mismatch, moves its charge per window by 0.54% rms, which
        dac_match's static currents cannot show, so this fix does not hold for dac_cell as drawn);

@@ -212,16 +212,18 @@ Still unmet, listed in signoff/pending:
   out of gate drive (vgi 0.050 V, dac_saturation 4.1 mV, dac_match sigma 13.2 %). Three recorded attempts
   on dacbias did not hold at the locked corners; the unit's own size is the next step (design notes).
 - dac_charge: the bench's codes now come from the count and its step control has converged (design
-  notes); its figures at the crossings before that were the simulator's scatter. Run again on the
-  repaired deck (`signoff sim benches/crossed.toml dac_charge --corner NAME --samples 0`, 2026-12-22):
+  notes); its figures at the crossings before that were the simulator's scatter. Run again after the bias
+  block's reference OTA took a pair that keeps its gain at 1.62 V (design notes, the units' charge per volt
+  at ss_cold), with clkgen's rstb on the second ck fall (`signoff sim benches/crossed.toml dac_charge
+  --corner NAME --samples 0`, 2026-12-22, one at a time beside a CI run):
 
   | row | ss_cold_hv | ff_hot_lv | ss_hot | ff_cold | ss_rc_low | ff_rc_high |
   |---|---|---|---|---|---|---|
-  | dac_charge_supply (%/V, at most 1) | 0.070 | 0.556 | 0.677 | 0.337 | 1.481 | 0.171 |
-  | dac_level_error (%, at most 0.034) | 0.0498 | 0.0255 | 0.0663 | 0.0176 | 0.0145 | 0.0345 |
-  | dac_swap_zero_error (%, at most 0.011) | 0.0328 | 0.0157 | 0.0168 | 0.0104 | 0.0189 | 0.0090 |
-  | clkgen_window_supply (ps/V, at most 125) | 5.86 | 5.19 | 4.20 | 1.62 | 2.96 | 0.81 |
+  | dac_charge_supply (%/V, at most 1) | 0.501 | 0.595 | 0.274 | 0.207 | 0.799 | 0.132 |
+  | dac_level_error (%, at most 0.034) | 0.0474 | 0.0268 | 0.0433 | 0.0103 | 0.0048 | 0.0271 |
+  | dac_swap_zero_error (%, at most 0.011) | 0.0362 | 0.0255 | 0.0262 | 0.0147 | 0.0212 | 0.0065 |
+  | clkgen_window_supply (ps/V, at most 125) | 8.28 | 4.94 | 0.99 | 5.66 | 0.74 | 2.63 |
 
-  The window width now holds everywhere; the charge per volt misses at ss_rc_low only, the level error at
-  ss_cold_hv, ss_hot and ff_rc_high, and the swapped zero at four crossings, as at the locked corners
-  where they stay listed.
+  The window width and the charge per volt now hold at every crossing (the charge per volt read 1.481 %/V at
+  ss_rc_low before the pair changed); the level error misses at ss_cold_hv and ss_hot, and the swapped zero
+  at five crossings, as at the locked corners, where both stay listed.

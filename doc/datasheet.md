@@ -6,7 +6,7 @@ the macro gives 80 million 3-level samples a second as two codes per period of i
 transfer function has a zero pair at 1.15 MHz, which puts the ideal loop's quantization noise at 57.5 dB
 below a -3 dBFS, 500 kHz signal in the band.
 
-Figures below are from the CI run of 2026-12-22 on commit a7bb0c2 (`bash .ci/run`: the sign-off of
+Figures below are from the CI run of 2026-12-22 on commit 4ef7719 (`bash .ci/run`: the sign-off of
 signoff/goava.toml and signoff/core.toml), worst over tt, ss_cold and ff_hot and both temperature ends where
 the row asks, unless a row says otherwise. The core (both quantizers, DAC Z and the summer) is drawn; its
 figures are from the extracted layout. The SNDR is the loop model on each corner's own block runs of the
@@ -37,17 +37,17 @@ capacitors, and are marked so.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| SNDR | -3 dBFS at 500 kHz, 2 MHz band, 30 mV of 1 MHz ripple on vdd, every corner at -40 and 125 C | 53.52 (not met: 54) | | 55.80 | dB | model on the block runs, ss_cold at 125 C and ff_hot at -40 C |
-| SNDR with mismatch | as above, tt, 10 samples | 49.55 (not met: 54) | 54.2 (median) | 55.76 | dB | model on each sample's block runs |
-| critical path | B's clock edge to T's preamplifier inputs within 0.5 LSB | | | 4.83 | ns | extracted core, ss_cold, 125 C |
-| DAC Z step of sT | per code of B, at T's sampling instant | 0.290 | | 0.301 | V | extracted core, every corner and temperature end |
-| quantizer thresholds | each comparator's flip level against +-75 mV, nominal devices | | | 4.1 | mV | extracted core, ff_hot |
-| op-amp differential PSRR at 1 MHz | int1's network, 30 mismatch samples a corner | 64.5 | | | dB | schematic, ss_cold |
-| bias start-up | 10 ns supply ramp to every line within 5% | | | 0.22 | us | schematic |
-| wake-up, supply ramp's end to valid | pd low | | | 1.23 | us | schematic, sequencer RTL, ss_cold |
+| SNDR | -3 dBFS at 500 kHz, 2 MHz band, 30 mV of 1 MHz ripple on vdd, every corner at -40 and 125 C | 53.50 (not met: 54) | | 56.26 | dB | model on the block runs, ss_cold at 125 C and ff_hot at -40 C |
+| SNDR with mismatch | as above, tt, 10 samples | 52.91 (not met: 54) | 54.6 (median) | 55.62 | dB | model on each sample's block runs |
+| critical path | B's clock edge to T's preamplifier inputs within 0.5 LSB | | | 4.70 | ns | extracted core, ss_cold, 125 C |
+| DAC Z step of sT | per code of B, at T's sampling instant | 0.2885 | | 0.302 | V | extracted core, every corner and temperature end |
+| quantizer thresholds | each comparator's flip level against +-75 mV, nominal devices | | | 4.2 | mV | extracted core, ff_hot |
+| op-amp differential PSRR at 1 MHz | int1's network, 30 mismatch samples a corner | 62.3 | | | dB | schematic, ss_cold |
+| bias start-up | 10 ns supply ramp to every line within 5% | | | 0.24 | us | schematic, ss_cold |
+| wake-up, supply ramp's end to valid | pd low | | | 1.26 | us | schematic, sequencer RTL, ss_cold |
 | power at typical | int1, int2 | | 2.29 each | | mW | schematic, tt |
-| power at typical | summer, one quantizer, bias, clkgen | | 0.98, 0.40, 0.41, 0.40 | | mW | schematic, tt |
-| power-down current, blocks | op-amp, bias, clkgen at ff, 125 C | | | 0.007, 0.012, 0.066 | uA | schematic |
+| power at typical | summer, one quantizer, bias, clkgen | | 1.30, 0.40, 0.42, 0.44 | | mW | schematic, tt |
+| power-down current, blocks | op-amp, bias, clkgen at ff, 125 C | | | 0.007, 0.012, 0.068 | uA | schematic |
 | power-down current, sequencer | routed cells, ff, 1.98 V, 125 C, seqclk held low | | 0.13 | | uA | routed netlist on the kit's cell transistors, a hand run of benches/seq_leak.py |
 | power-down current, macro | ff, 1.98 V, 125 C, without the sequencer | | | 2.78 | uA | loop bench, CI run of 2026-12-21 (5bb7fd6) |
 | active power | tt, whole macro converting | | 7.20 | | mW | loop bench, CI run of 2026-12-21 (5bb7fd6) |
@@ -55,8 +55,8 @@ capacitors, and are marked so.
 | comparator offset | sigma, 10 mismatch samples, untrimmed | | 4.8, 6.2 | 7.5 | mV | schematic, tt |
 | DAC unit current | against its ratio | | | 0.32 | % | schematic |
 | DAC wake-up | pd low to the gate line within 1% | | | 1.22 (not met: 1.0) | us | schematic, ss_cold, 125 C |
-| DAC supply sensitivity | unit current per volt at 1 MHz | | 6 to 10 | | %/V | schematic; the 1 %/V target is not met |
-| DAC charge per window | +1 against -1 level; charge per volt of vdd | | 0.14 to 0.34; 2.8 to 4.1 | | %; %/V | schematic, dac_charge; targets 0.034 % and 1 %/V not met |
+| DAC supply sensitivity | unit current per volt at 1 MHz | | 7.5 to 10.3 | | %/V | schematic; the 1 %/V target is not met |
+| DAC charge per window | +1 against -1 level; swapped zero; charge per volt of vdd | | 0.009 to 0.034; 0.006 to 0.031; 0.14 to 0.69 | | %; %; %/V | schematic, dac_charge; 1 %/V met; 0.034 % not met at tt, 0.011 % not met at tt and ss_cold |
 | integrators' R*C at the searched code | int2's over int1's, fitted in place | 0.993 | | 1.012 | | schematic, sndr bench |
 | rc_trim found from rcmon | the kit's R*C with int1's plates at the chosen code, in place, against the aim of 0.984 | | | 0.83 | % | schematic, tt |
 | sequencer timing | worst setup and hold slack at 40 MHz, slow and fast Liberty with a 5% derate | 0.106 (hold, fast) | | | ns | routed, stock OpenROAD flow |
@@ -82,13 +82,13 @@ for the bias lines, for vdd above about 1.48 V (a supply check against vref) and
 settled flag; the sequencer passes the release through a two-flop
 synchroniser on the 40 MHz channel clock, holds the integrators in reset for 24 more periods and raises valid
 16 periods after their release. The same sequence runs after a supply ramp with pd low, since the sequencer
-is held in asynchronous reset until bias-ready: valid within 1.23 us of the ramp's end (wake_ramp bench,
+is held in asynchronous reset until bias-ready: valid within 1.26 us of the ramp's end (wake_ramp bench,
 ss_cold). Codes are defined only while valid is high.
 
 | step | time |
 |---|---|
 | pd falls | 0 |
-| bias-ready | the bias lines' own flag up to 0.34 us after a 10 ns supply ramp (startup bench, ss_cold), then the DAC gate line's settled flag |
+| bias-ready | the bias lines' own flag up to 0.36 us after a 10 ns supply ramp (startup bench, ss_cold), then the DAC gate line's settled flag |
 | int_rst falls | bias-ready + 26 periods of 25 ns (synchroniser and reset hold) |
 | valid rises | int_rst's fall + 16 periods |
 
@@ -109,27 +109,27 @@ a transient.
 
 | corner | -40 C | 125 C |
 |---|---|---|
-| tt | 55.52 | 53.93 |
-| ss_cold | 53.73 | 53.52 |
-| ff_hot | 55.80 | 54.24 |
+| tt | 55.49 | 53.97 |
+| ss_cold | 55.58 | 53.50 |
+| ff_hot | 56.26 | 54.88 |
 
-SNDR in dB at -3 dBFS, 500 kHz, 2 MHz band (CI run of 2026-12-22, commit a7bb0c2). The row's 54 dB is
-missed at tt, 125 C and at both ends of ss_cold, and in three of ten mismatch samples at tt (49.55 dB at
-worst). doc/error-budget.md (made by doc/error_budget.py from the same run) sets each error term against the
+SNDR in dB at -3 dBFS, 500 kHz, 2 MHz band (CI run of 2026-12-22, commit 4ef7719). The row's 54 dB is
+missed at tt, 125 C and at ss_cold, 125 C, and in three of ten mismatch samples at tt (52.91 dB at worst).
+doc/error-budget.md (made by doc/error_budget.py from the same run) sets each error term against the
 plan's budget. Thermal noise, estimated at 132 to 195 nV/rtHz referred to the input (-62 to -65.5 dBFS)
-against the plan's -69 dBFS, and the integrators' lag are the terms at the corners; in the mismatch samples
-int1's B and T DACs differ in charge per window by up to 1.4%, twenty times what their static currents
-(dac_match, sigma 0.088%) give: each unit's node c steps by its steering pair's Vsg mismatch when it
-switches, and its capacitance turns the step into charge (design notes). The model's SNDR moves by
-a few tenths of a dB with the tone and the record, so differences under about 0.5 dB between runs are not
-significant.
+against the plan's -69 dBFS, and the integrators' lag are the terms at the corners. In the mismatch samples
+the sndr bench reads int1's B and T DACs further apart in charge per window than their static currents
+(dac_match, sigma 0.043%) give; each unit's node c, stepped by its steering pair's Vsg mismatch when it
+switches, is the suspected cause, and its size has not been read again on the bench's converged step
+control (design notes). The model's SNDR moves by a few tenths of a dB with the tone and the record, so
+differences under about 0.5 dB between runs are not significant.
 
 ![Output spectrum, model on the block runs at the worst corner](spectrum.png)
 
 ![SNDR against input level](sndr_amplitude.png)
 
 Both plots are the loop model on the block parameters that the sndr bench printed at ss_cold, 125 C (made
-by doc/plots.py from that run); the spectrum re-runs the model from the printed parameters and reads 53.4
+by doc/plots.py from that run); the spectrum re-runs the model from the printed parameters and reads 53.3
 dB. Below about -48 dBFS the tone lies inside the loop's dead band near zero (Known limits).
 
 ![Op-amp 1 PSRR](psrr.png)
@@ -156,13 +156,14 @@ at code 31 (sndr bench, hand runs of 2026-12-22).
 ## Known limits of this cut
 
 These stand in signoff/pending with their figures. The SNDR from the model misses 54 dB at tt, 125 C, at
-ss_cold and in some mismatch samples (above). The whole loop takes close to CI's 30-minute time-out a
+ss_cold, 125 C and in some mismatch samples (above). The whole loop takes close to CI's 30-minute time-out a
 corner on an unloaded machine, so its figures come only from runs that end in time. The DAC units' current
-moves 6 to 10 %/V with the supply at 1 MHz and their charge per window 2.8 to 4.1 %/V, against 1 %/V; their
-+1 and -1 levels differ by up to 0.34%, and their gate line takes up to 1.22 us to settle after pd falls at
-ss_cold, 125 C. int2 leaks 14% at 100 kHz at ff, 125 C. The ideal loop reads 0 for inputs below about
-0.0041 FS (2 mV), and with the block runs' offsets and leak the band reaches 0.21 to 0.34 % FS in the model:
-quantizer dither is needed. At the crossed corner ss, 1.62 V, -40 C with R and C low the DAC units run out
-of gate drive, and at ff, 1.98 V, -40 C with R and C high the DAC gate line's settled flag falls again
-after it rose and the units are 10.6% low 3 us after pd falls; the summer's Z step settles in 2.056 ns at
-ss, 1.62 V, 125 C against 2 ns (doc/crossed-corners.md).
+moves 7.5 to 10.3 %/V with the supply at 1 MHz against 1 %/V, though their charge per window moves at most
+0.69 %/V between supplies; their +1 and -1 levels differ by up to 0.034% at tt and a swapped zero by up to
+0.031%, and their gate line takes up to 1.22 us to settle after pd falls at ss_cold, 125 C. int2 leaks 14%
+at 100 kHz at ff, 125 C. The ideal loop reads 0 for inputs below about 0.0041 FS (2 mV), and with the block
+runs' offsets and leak the band reaches 0.21 to 0.34 % FS in the model: quantizer dither is needed. At the
+crossed corner ss, 1.62 V, -40 C with R and C low the DAC units run out of gate drive, and at ff, 1.98 V,
+-40 C with R and C high the DAC gate line's settled flag falls again after it rose and the units are 10.6%
+low 3 us after pd falls; the summer's Z step settles in 2.056 ns at ss, 1.62 V, 125 C against 2 ns
+(doc/crossed-corners.md).

@@ -4,33 +4,33 @@
 |---|---|---|---|---|---|
 | integrators | -59.6 | -57.8 | ss_cold_temp_125 | -1.8 | ideal loop at R*C +5.6% (drift and trim step) |
 | thermal | -69.0 | -62.2 | ss_cold_temp_125 | -6.8 | thermal noise, .noise estimate at 125 C |
-| channel_mismatch | -70.0 | -55.6 | tt_sample_5 | -14.4 | channel DAC mismatch, 2.5 sigma of 0.07% |
+| channel_mismatch | -70.0 | -61.4 | tt_sample_2 | -8.6 | channel DAC mismatch, 2.5 sigma of 0.07% |
 | input_hd3 | -75.0 | not modelled | | | input-path HD3 |
 | jitter | -76.5 | -93.4 | ss_cold_temp_125 | +16.9 | DAC jitter, two edges of 5 ps rms |
-| ripple_opamp1 | -79.0 | -94.9 | tt_sample_3 | +15.9 | ripple through op-amp 1 (55 dB) |
-| ripple_dac | -79.5 | -76.1 | tt_sample_9 | -3.4 | ripple through the DAC charge (1 %/V) |
-| dac_levels | -80.0 | -75.2 | tt_sample_1 | -4.8 | middle-level error after unit swapping |
-| thresholds |  | -56.8 | tt_sample_5 |  | comparator offsets, about 0.5 dB of SNDR |
+| ripple_opamp1 | -79.0 | -93.0 | tt_sample_9 | +14.0 | ripple through op-amp 1 (55 dB) |
+| ripple_dac | -79.5 | -86.5 | ss_cold_temp_-40 | +7.0 | ripple through the DAC charge (1 %/V) |
+| dac_levels | -80.0 | -75.6 | tt_sample_6 | -4.4 | middle-level error after unit swapping |
+| thresholds |  | -59.0 | tt_sample_5 |  | comparator offsets, about 0.5 dB of SNDR |
 | quantization |  | -60.6 | ff_hot_temp_-40 |  | ideal loop at nominal R*C, for reference |
-| sum of added terms | -58.5 | -53.7 | tt_sample_5 | -4.8 | the budget's sum includes input-path HD3 |
-| SNDR from the sum (dB) | 55.5 | 50.7 | tt_sample_5 | | at -3 dBFS |
-| SNDR, every error at once (dB) | 54.5 | 49.6 | tt_sample_5 | -4.9 | after offsets and op-amp gain and GBW |
+| sum of added terms | -58.5 | -56.5 | ss_cold_temp_125 | -2.0 | the budget's sum includes input-path HD3 |
+| SNDR from the sum (dB) | 55.5 | 53.5 | ss_cold_temp_125 | | at -3 dBFS |
+| SNDR, every error at once (dB) | 54.5 | 52.9 | tt_sample_2 | -1.6 | after offsets and op-amp gain and GBW |
 
 | Where | quantization | integrators | dac_levels | channel_mismatch | thresholds | jitter | thermal | ripple_opamp1 | ripple_dac | sndr_db |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_temp_-40 | -60.6 | -59.9 | -90.4 | -74.5 | -61.1 | -100.9 | -65.6 | -224.4 | -85.0 | 55.8 |
-| ff_hot_temp_125 | -60.6 | -59.1 | -91.1 | -74.5 | -60.5 | -100.9 | -63.7 | -224.4 | -78.6 | 54.2 |
-| ss_cold_temp_-40 | -60.6 | -59.9 | -78.2 | -61.9 | -60.8 | -98.0 | -64.2 | -224.4 | -76.8 | 53.7 |
-| ss_cold_temp_125 | -60.6 | -57.8 | -96.3 | -66.5 | -60.9 | -93.4 | -62.2 | -224.4 | -76.5 | 53.5 |
-| tt_sample_1 | -60.6 | -60.0 | -75.2 | -64.1 | -59.4 | -97.7 | -64.1 | -111.9 | -85.5 | 54.1 |
-| tt_sample_10 | -60.6 | -60.2 | -78.4 | -62.0 | -60.9 | -97.3 | -63.9 | -101.1 | -77.3 | 54.3 |
-| tt_sample_2 | -60.6 | -59.9 | -75.8 | -60.5 | -58.6 | -97.4 | -64.1 | -96.9 | -89.2 | 52.4 |
-| tt_sample_3 | -60.6 | -60.2 | -80.5 | -64.2 | -59.5 | -97.4 | -64.0 | -94.9 | -92.5 | 54.1 |
-| tt_sample_4 | -60.6 | -60.1 | -80.7 | -73.2 | -61.1 | -97.4 | -63.9 | -102.3 | -102.0 | 55.8 |
-| tt_sample_5 | -60.6 | -59.6 | -78.4 | -55.6 | -56.8 | -96.7 | -64.2 | -110.6 | -83.6 | 49.6 |
-| tt_sample_6 | -60.6 | -59.6 | -78.4 | -82.2 | -60.3 | -97.2 | -64.0 | -113.2 | -79.8 | 55.3 |
-| tt_sample_7 | -60.6 | -60.0 | -82.2 | -77.2 | -58.0 | -97.0 | -64.1 | -111.5 | -88.4 | 53.9 |
-| tt_sample_8 | -60.6 | -59.8 | -78.9 | -66.8 | -59.7 | -96.9 | -63.9 | -97.7 | -77.2 | 54.8 |
-| tt_sample_9 | -60.6 | -59.6 | -78.1 | -73.7 | -60.1 | -97.3 | -64.0 | -117.9 | -76.1 | 54.4 |
-| tt_temp_-40 | -60.6 | -59.8 | -93.0 | -75.9 | -61.0 | -98.7 | -64.8 | -224.4 | -86.6 | 55.5 |
-| tt_temp_125 | -60.6 | -58.2 | -100.8 | -77.1 | -60.7 | -97.2 | -62.9 | -224.4 | -79.0 | 53.9 |
+| ff_hot_temp_-40 | -60.6 | -59.9 | -103.3 | -95.7 | -61.1 | -100.9 | -65.6 | -224.4 | -102.9 | 56.3 |
+| ff_hot_temp_125 | -60.6 | -59.1 | -101.9 | -98.8 | -60.5 | -100.9 | -63.7 | -224.4 | -104.4 | 54.9 |
+| ss_cold_temp_-40 | -60.6 | -59.9 | -107.5 | -90.1 | -60.8 | -98.0 | -64.2 | -224.4 | -86.5 | 55.6 |
+| ss_cold_temp_125 | -60.6 | -57.8 | -96.5 | -81.0 | -61.1 | -93.4 | -62.2 | -224.4 | -100.3 | 53.5 |
+| tt_sample_1 | -60.6 | -60.3 | -82.5 | -68.9 | -60.3 | -97.7 | -64.0 | -95.6 | -101.1 | 54.3 |
+| tt_sample_10 | -60.6 | -60.0 | -76.9 | -72.2 | -61.4 | -97.3 | -63.9 | -112.6 | -96.4 | 55.5 |
+| tt_sample_2 | -60.6 | -59.9 | -75.8 | -61.4 | -60.1 | -97.4 | -64.0 | -96.4 | -101.0 | 52.9 |
+| tt_sample_3 | -60.6 | -59.8 | -85.4 | -80.7 | -59.7 | -97.4 | -64.0 | -97.6 | -106.2 | 55.1 |
+| tt_sample_4 | -60.6 | -59.6 | -82.3 | -65.6 | -60.4 | -97.4 | -64.0 | -94.5 | -100.2 | 54.8 |
+| tt_sample_5 | -60.6 | -59.8 | -77.5 | -72.8 | -59.0 | -96.7 | -64.2 | -104.2 | -99.9 | 54.5 |
+| tt_sample_6 | -60.6 | -60.0 | -75.6 | -67.0 | -60.2 | -97.2 | -64.1 | -95.2 | -110.7 | 55.1 |
+| tt_sample_7 | -60.6 | -60.1 | -80.7 | -74.4 | -59.2 | -97.0 | -64.1 | -102.6 | -93.7 | 53.9 |
+| tt_sample_8 | -60.6 | -60.3 | -83.6 | -71.6 | -61.2 | -96.9 | -63.9 | -97.0 | -115.1 | 55.6 |
+| tt_sample_9 | -60.6 | -60.0 | -77.7 | -66.1 | -59.9 | -97.3 | -64.0 | -93.0 | -99.4 | 53.8 |
+| tt_temp_-40 | -60.6 | -59.8 | -105.1 | -95.8 | -61.0 | -98.7 | -64.8 | -224.4 | -97.1 | 55.5 |
+| tt_temp_125 | -60.6 | -57.8 | -100.6 | -87.2 | -60.7 | -97.2 | -62.9 | -224.4 | -99.8 | 54.0 |
