@@ -47,7 +47,7 @@ xr3 gb vpc vss sky130_fd_pr__res_high_po_0p35 l=23
 * sense resistor: also the loop-break point of the stability bench
 xr4 vr fb vss sky130_fd_pr__res_high_po_0p35 l=5
 * pair: W/L 1 at 1.5 uA, gm/ID 18 at its ss_cold, 1.62 V operating point: the same 16 um2 as the
-* former w 16, L 1 pair, so the same offset. Its higher V_GS puts the tail at 0.24 V (was 0.32 V), so xm10
+* former w 16, L 1 pair, so the same threshold mismatch. Its higher V_GS puts the tail at 0.24 V (was 0.32 V), so xm10
 * keeps 0.17 V under vgp (0.42 V at 1.62 V) and a gm/gds of 62 (31 at 0.10 V): vr moved 0.33 mV for
 * 40 mV of vdd there, every line 0.72 %/V; now 0.17 mV and 0.32 %/V (DC, ss_cold)
 xm9 o1 fb ts vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

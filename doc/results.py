@@ -36,6 +36,8 @@ NOTES = {
 
 # benches whose figure is not the netlist's own
 SOURCES = {"sndr": "model, on block runs of the schematic", "seq": "RTL", "flow": "routed"}
+# the netlist a bench runs, for a row that has no figure in the run (the run names none)
+UNMEASURED = {"loop": "schematic, with the extracted core (no figure)"}
 
 
 def pending():
@@ -87,7 +89,10 @@ def line(config, spec, found, open_items, run, no_corner):
         reason = open_items.get(key, "no value and no open item")
         if "stretch" in spec and key not in open_items:
             reason = "stretch row, not binding, no value yet"
-        return f"| {name} | {limit} | none | | | {run}, {config}.toml | open: {reason} |"
+        bench = spec["figure"].split(".")[0]
+        source = SOURCES.get(bench) or ("model" if bench in no_corner else
+                                        UNMEASURED.get(bench, "schematic (no figure)"))
+        return f"| {name} | {limit} | none | | {source} | {run}, {config}.toml | open: {reason} |"
     numbers = [float(row["value"]) for row in found]
     if "min" in spec and "max" in spec:
         # the figure nearest to breaking either bound

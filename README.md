@@ -61,17 +61,17 @@ Rows of the specification:
 |---|---|---|---|---|---|---|
 | critical_path_delay | at most 5 ns | 4.698 ns | ss_cold temp=125 | extracted | CI run of 2026-12-22 (commit 4ef7719), core.toml | met |
 | critical_path_delay_stretch | at most 3.5 ns (stretch) | 4.698 ns | ss_cold temp=125 | extracted | CI run of 2026-12-22 (commit 4ef7719), core.toml | stretch, not reached (not binding) |
-| dc_mean_typical | at most 1 % FS | none | | | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: measured only when the loop at tt ends inside its 30-minute time-out: 0 % FS in the CI run on 5bb7fd6 (1,770 s), stopped in the runs before; stays open until the loop's run time (loop_time) leaves no doubt |
-| dc_mean | at most 1 % FS | none | | | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner (T12, loop_time below) |
+| dc_mean_typical | at most 1 % FS | none | | schematic, with the extracted core (no figure) | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: measured only when the loop at tt ends inside its 30-minute time-out: 0 % FS in the CI run on 5bb7fd6 (1,770 s), stopped in the runs before; stays open until the loop's run time (loop_time) leaves no doubt |
+| dc_mean | at most 1 % FS | none | | schematic, with the extracted core (no figure) | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner (T12, loop_time below) |
 | critical_path_delay | at most 5 ns | 4.697 ns | ss_cold temp=125 | schematic | CI run of 2026-12-22 (commit 4ef7719), goava.toml | met |
 | critical_path_delay_stretch | at most 3.5 ns (stretch) | 4.697 ns | ss_cold temp=125 | schematic | CI run of 2026-12-22 (commit 4ef7719), goava.toml | stretch, not reached (not binding) |
 | sndr_model | at least 54 dB | 53.5 dB | ss_cold temp=125 | model, on block runs of the schematic | CI run of 2026-12-22 (commit 4ef7719), goava.toml | unmet, listed |
 | sndr_model_mismatch | at least 54 dB | 52.91 dB | tt sample 2 | model, on block runs of the schematic | CI run of 2026-12-22 (commit 4ef7719), goava.toml | unmet, listed |
 | sndr_model_stretch | at least 57 dB (stretch) | 53.5 dB | ss_cold temp=125 | model, on block runs of the schematic | CI run of 2026-12-22 (commit 4ef7719), goava.toml | stretch, not reached (not binding) |
 | psrr_int1 | at least 40 dB | 62.34 dB | ss_cold sample 5 | schematic | CI run of 2026-12-22 (commit 4ef7719), goava.toml | met |
-| wakeup | at most 2 us | none | | | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner (T12, loop_time below) |
-| pd_current | at most 5 uA | none | | | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: measured only when the loop at ff_hot ends inside its 30-minute time-out: 2.783 uA in the CI runs on e6b2e8e and 5bb7fd6 (1,749 and 1,675 s), stopped in the runs before; stays open until the loop's run time (loop_time) leaves no doubt |
-| active_power | at most 23 mW | none | | | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: measured only when the loop at tt ends inside its 30-minute time-out: 7.196 mW in the CI run on 5bb7fd6 (1,770 s), stopped in the runs before; stays open until the loop's run time (loop_time) leaves no doubt |
+| wakeup | at most 2 us | none | | schematic, with the extracted core (no figure) | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner (T12, loop_time below) |
+| pd_current | at most 5 uA | none | | schematic, with the extracted core (no figure) | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: measured only when the loop at ff_hot ends inside its 30-minute time-out: 2.783 uA in the CI runs on e6b2e8e and 5bb7fd6 (1,749 and 1,675 s), stopped in the runs before; stays open until the loop's run time (loop_time) leaves no doubt |
+| active_power | at most 23 mW | none | | schematic, with the extracted core (no figure) | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: measured only when the loop at tt ends inside its 30-minute time-out: 7.196 mW in the CI run on 5bb7fd6 (1,770 s), stopped in the runs before; stays open until the loop's run time (loop_time) leaves no doubt |
 | stability_int1_dm | at least 45 deg | 77.05 deg | ff_hot temp=-40 | schematic | CI run of 2026-12-22 (commit 4ef7719), goava.toml | met |
 | stability_int1_cm | at least 45 deg | 65.51 deg | ss_cold temp=-40 | schematic | CI run of 2026-12-22 (commit 4ef7719), goava.toml | met |
 | stability_int2_dm | at least 45 deg | 78.62 deg | ff_hot temp=-40 | schematic | CI run of 2026-12-22 (commit 4ef7719), goava.toml | met |
@@ -98,22 +98,22 @@ The project's own block rows:
 | core_z_per_code | at least 0.288 V and at most 0.31 V | 0.2885 V | ss_cold temp=-40 | extracted | CI run of 2026-12-22 (commit 4ef7719), core.toml | met |
 | core_threshold_error | at most 7.5 mV | 4.156 mV | ff_hot | extracted | CI run of 2026-12-22 (commit 4ef7719), core.toml | met |
 | core_threshold_checks | at most 0 | 0  | tt | extracted | CI run of 2026-12-22 (commit 4ef7719), core.toml | met |
-| loop_dac_selects | at most 0 | none | | | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
-| loop_vref_load | at most 5 uA | none | | | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
-| loop_code_stability | at most 0 | none | | | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
-| loop_thermometer | at most 0 | none | | | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
-| loop_held_thermometer | at most 0 | none | | | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
-| loop_decisions | at most 0 | none | | | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
-| loop_step_guide | at most 0 | none | | | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
-| loop_pd_steps | at most 20 ps | none | | | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
-| loop_pin_codes | at most 0 | none | | | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
-| loop_code_inputs | at most 0 | none | | | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
-| loop_replay_rms | at most 0.1 LSB | none | | | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
-| loop_replay_max | at most 0.25 LSB | none | | | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
-| loop_replay_first | at most 0.25 LSB | none | | | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
-| loop_mean_mismatch | at most 1 % FS | none | | | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
-| loop_decisions_mismatch | at most 0 | none | | | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
-| loop_replay_mismatch | at most 0.25 LSB | none | | | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_dac_selects | at most 0 | none | | schematic, with the extracted core (no figure) | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_vref_load | at most 5 uA | none | | schematic, with the extracted core (no figure) | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_code_stability | at most 0 | none | | schematic, with the extracted core (no figure) | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_thermometer | at most 0 | none | | schematic, with the extracted core (no figure) | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_held_thermometer | at most 0 | none | | schematic, with the extracted core (no figure) | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_decisions | at most 0 | none | | schematic, with the extracted core (no figure) | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_step_guide | at most 0 | none | | schematic, with the extracted core (no figure) | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_pd_steps | at most 20 ps | none | | schematic, with the extracted core (no figure) | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_pin_codes | at most 0 | none | | schematic, with the extracted core (no figure) | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_code_inputs | at most 0 | none | | schematic, with the extracted core (no figure) | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_replay_rms | at most 0.1 LSB | none | | schematic, with the extracted core (no figure) | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_replay_max | at most 0.25 LSB | none | | schematic, with the extracted core (no figure) | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_replay_first | at most 0.25 LSB | none | | schematic, with the extracted core (no figure) | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_mean_mismatch | at most 1 % FS | none | | schematic, with the extracted core (no figure) | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_decisions_mismatch | at most 0 | none | | schematic, with the extracted core (no figure) | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
+| loop_replay_mismatch | at most 0.25 LSB | none | | schematic, with the extracted core (no figure) | CI run of 2026-12-22 (commit 4ef7719), goava.toml | open: not measured: the loop bench stops at its 30-minute time-out at every corner and mismatch sample; the replay rows are expected to miss as well, since the integrators' DAC charge is 93% (int1) and 87% (int2) of the model's over the first 64 samples after valid (tt, first step guide, before the clamp change) |
 | wake_ramp_order | at most 0 | 0  | tt | schematic | CI run of 2026-12-22 (commit 4ef7719), goava.toml | met |
 | wake_ramp_time | at most 2 us | 1.257 us | ss_cold | schematic | CI run of 2026-12-22 (commit 4ef7719), goava.toml | met |
 | small_dc_model | at most 0.05 % FS | 0.2 % FS | tt | model | CI run of 2026-12-22 (commit 4ef7719), goava.toml | unmet, listed |

@@ -379,9 +379,9 @@ restored the wake, but made ngspice's operating point fail in the summer bench a
 C high (crossed corner: the weights read 0); lone pfets of l 0.5 at 2.2 uA into 12.5 um plates do both (wake
 0.861 us at tt, 0.941 us at ff_hot). The pair's two extra devices had also shifted every later mismatch draw
 of the dac_match deck, which then read 0.050 % on the same seeds; with the lone pfets it reads 0.088 % again.
-Since then the dac_match deck's draws moved again with devices added ahead of the units (the dac_charge
-deck's code flops, clkgen's and dacbias's later devices): 0.0564 % in the CI run on 3a53b38 and 0.0427 %
-in the CI run on 4ef7719, both under the 0.07 % of dac_channel_mismatch, which is no longer listed. The
+Since then the dac_match deck's draws moved again with devices added ahead of the units in its netlist
+(bias's supply check and clkgen's vddl pull-down, then clkgen's second reset flop): 0.0564 % in the CI run
+on 3a53b38 and 0.0427 % in the CI run on 4ef7719, both under the 0.07 % of dac_channel_mismatch, which is no longer listed. The
 units are still sized for 0.072 % (150 seeds), at the limit, so the margin is these ten draws', not the
 design's; larger units would give it, at the cost of the gate line's wake (dac_wake).
 The dac_charge bench at tt moved with dacbias's fingered copies: dac_charge_supply 4.0 to 6.8 %/V, level
