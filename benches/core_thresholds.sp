@@ -1,6 +1,9 @@
 * core_thresholds: the drawn quantizers' thresholds and the summer's output levels, extracted core.
 * A threshold is the level of the quantizer's input (sT or sB, read just before the clock edge)
 * between the last two decisions of a bisection, eight runs of two clocks at a held input each.
+* One run searches one quantizer's pair: quantizer = 0 T's (upper, lower), 1 B's, so that the two
+* searches run side by side (signoff/core.toml, at); each run prints its pair's figures.
+.param quantizer=0
 .include blocks/quant.sp
 .include blocks/core.sp
 
@@ -8,6 +11,8 @@
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 vpd pd 0 0
+* the searched quantizer, read back in .control
+vquant quant 0 {quantizer}
 
 * bias lines: 20 uA each as vref/R_ref, so that they scale with the kit's R as the bias block's do
 vref ref 0 1.0
@@ -75,8 +80,9 @@ cq4 qt0 0 15f
 set num_threads=1
 * search variables live in the constant plot, which every analysis can read and update
 let half = @vdd[dc]/2
-* searches: T's upper and lower threshold (x1 moves sT alone, x2 = 0 keeps B at code 0), then
+* searches: T's upper and lower threshold (x1 moves sT alone, x2 = 0 keeps B at code 0), or
 * B's (x2 moves sB); each over 32 mV of the quantizer's input about its nominal level
+let pair = @vquant[dc]
 let nominal = vector(4)
 let nominal[0] = 0.075
 let nominal[1] = -0.075
@@ -88,7 +94,8 @@ let wrong = 0
 let judged = 0
 let st_cm = 0
 let sb_cm = 0
-let side = 0
+let side = 2 * pair
+let first = side
 let low = 0
 let high = 0
 let middle = 0
@@ -105,7 +112,7 @@ let t_t = 0
 let g = 0
 let q = 0
 let last = 0
-while side < 4
+while side < first + 2
   let low = nominal[side] - 0.016
   let high = nominal[side] + 0.016
   let level_hi = high
@@ -155,8 +162,8 @@ while side < 4
     meas tran gt0_at find gt0 at=$&t_t
     meas tran gb1_at find gb1 at=$&t_b
     meas tran gb0_at find gb0 at=$&t_b
-    * the summer's output levels at rest, from the first run (x1 off zero alone moves no level)
-    if side = 0
+    * the summer's output levels at rest, from the first run (x1 or x2 off zero alone moves no level)
+    if side = first
       if step = 0
         let st_cm = (stp_at + stn_at)/2
         let sb_cm = (sbp_at + sbn_at)/2
@@ -214,37 +221,35 @@ while side < 4
   let misses = misses + (low lt nominal[side] - 0.016 + 1e-4) + (high gt nominal[side] + 0.016 - 1e-4)
   let side = side + 1
 end
-let thr_t1 = found[0]*1e3
-let thr_t0 = found[1]*1e3
-let thr_b1 = found[2]*1e3
-let thr_b0 = found[3]*1e3
-echo "threshold_t1_mv = $&thr_t1"
-echo "threshold_t0_mv = $&thr_t0"
-echo "threshold_b1_mv = $&thr_b1"
-echo "threshold_b0_mv = $&thr_b0"
-let off_t1 = thr_t1 - 75
-let off_t0 = thr_t0 + 75
-let off_b1 = thr_b1 - 75
-let off_b0 = thr_b0 + 75
-echo "offset_t1_mv = $&off_t1"
-echo "offset_t0_mv = $&off_t0"
-echo "offset_b1_mv = $&off_b1"
-echo "offset_b0_mv = $&off_b0"
-let offmax = max(max(abs(off_t1), abs(off_t0)), max(abs(off_b1), abs(off_b0)))
+* the searched pair's thresholds, their errors against +-75 mV and their span (150 mV nominal)
+let thr_1 = found[first]*1e3
+let thr_0 = found[first + 1]*1e3
+let off_1 = thr_1 - 75
+let off_0 = thr_0 + 75
+let span = thr_1 - thr_0
+if pair = 0
+  echo "threshold_t1_mv = $&thr_1"
+  echo "threshold_t0_mv = $&thr_0"
+  echo "offset_t1_mv = $&off_1"
+  echo "offset_t0_mv = $&off_0"
+  echo "span_t_mv = $&span"
+else
+  echo "threshold_b1_mv = $&thr_1"
+  echo "threshold_b0_mv = $&thr_0"
+  echo "offset_b1_mv = $&off_1"
+  echo "offset_b0_mv = $&off_0"
+  echo "span_b_mv = $&span"
+end
+let offmax = max(abs(off_1), abs(off_0))
 echo "offset_max_mv = $&offmax"
-* each quantizer's span between its thresholds, 150 mV nominal
-let span_t = thr_t1 - thr_t0
-let span_b = thr_b1 - thr_b0
-echo "span_t_mv = $&span_t"
-echo "span_b_mv = $&span_b"
 echo "st_cm_v = $&st_cm"
 echo "sb_cm_v = $&sb_cm"
 echo "search_misses = $&misses"
 echo "decision_errors = $&wrong"
 echo "decisions_judged = $&judged"
-* 1 if a search ended at an end of its range, a threshold pair is out of order, or a decision
-* went against its own input: the thresholds then do not count
-let misordered = (found[0] le found[1]) + (found[2] le found[3])
+* 1 if a search ended at an end of its range, the pair is out of order, or a decision went against
+* its own input: the thresholds then do not count
+let misordered = found[first] le found[first + 1]
 let threshold_flag = (misses + misordered + wrong) gt 0
 echo "threshold_flag = $&threshold_flag"
 .endc

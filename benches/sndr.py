@@ -5,6 +5,10 @@ corner's temperature and with that code, the decks in benches/sndr measure each 
 the integrators' transfers in place (fitted for R*C, leak and lag), every DAC's charge per RZ window and
 its change with vdd, both quantizers' thresholds, op-amp 1's PSRR, and .noise estimates of window-edge
 jitter and input noise. model.errors then gives the SNDR and each error term alone.
+
+With --integrators it runs the trim search and the integrators' deck alone and prints their R*C fits (the
+rc_fit bench): the figures by which the model's R*C terms move, in a minute where the whole bench takes
+about fifteen.
 """
 
 import math
@@ -239,18 +243,8 @@ def read(log, names, label):
         sys.exit(f"sndr bench {label}: {error}")
 
 
-def main():
-    header, netlist, folder = (os.environ[key] for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    folder = Path(folder)
-    clock = time.monotonic()
-    spent = {}
-
-    def lap(piece):
-        nonlocal clock
-        now = time.monotonic()
-        spent[piece] = now - clock
-        clock = now
-
+def integrators(header, netlist, folder, lap):
+    """The trim search on rcmon, then int1 and int2 in place at its code: (code, the integ deck's figures, fits)."""
     try:
         code, _ = trim.search(lambda c: trim.simulate(header, netlist, folder / "trim", c))
     except trim.TrimError as error:
@@ -270,6 +264,48 @@ def main():
             fits.append(fit_transfer(frequency, response, tau))
         except BenchError as error:
             sys.exit(f"sndr bench integ: int{index}: {error}")
+    return code, integ, fits
+
+
+def fit_figures(code, integ, fits):
+    """The trim code, the kit's R against nominal and each integrator's fitted transfer, by name."""
+    printed = {"trim_code": code, "r_kit_ratio": integ["r_unit_ohm"] / R_UNIT_OHM}
+    for index, (scale, leak, lag, residual) in enumerate(fits, 1):
+        printed.update({f"int{index}_rc_scale": scale, f"int{index}_leak": leak, f"int{index}_lag_ns": lag,
+                        f"int{index}_fit_residual_pct": residual * 100})
+    # one code sets both arrays, so the two R*C track
+    printed["rc_int2_over_int1"] = fits[1][0] / fits[0][0]
+    return printed
+
+
+def show(printed, spent):
+    """Print every figure as 'name = value'; a figure that is not finite fails the bench."""
+    if not all(math.isfinite(value) for value in printed.values()):
+        bad = [name for name, value in printed.items() if not math.isfinite(value)]
+        sys.exit(f"sndr bench: not finite: {', '.join(bad)}")
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+    print("sndr bench: " + ", ".join(f"{piece} {seconds:.1f} s" for piece, seconds in spent.items()), file=sys.stderr)
+
+
+def main(argv):
+    if argv not in ([], ["--integrators"]):
+        sys.exit("usage: python3 benches/sndr.py [--integrators]")
+    header, netlist, folder = (os.environ[key] for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    folder = Path(folder)
+    clock = time.monotonic()
+    spent = {}
+
+    def lap(piece):
+        nonlocal clock
+        now = time.monotonic()
+        spent[piece] = now - clock
+        clock = now
+
+    code, integ, fits = integrators(header, netlist, folder, lap)
+    if argv:
+        show(fit_figures(code, integ, fits), spent)
+        return
     r_ratio = integ["r_unit_ohm"] / R_UNIT_OHM
 
     names = ["vdd_0", "vdd_1"] + [f"vgi_{end}_mv_{step}" for end in ("start", "end") for step in (0, 1)]
@@ -320,12 +356,8 @@ def main():
         sys.exit(f"sndr bench model: {error}")
     lap("model")
 
-    printed = {"trim_code": code, "r_kit_ratio": r_ratio, "cmp_step_longest_ps": max(steps) * 1e12}
-    for index, (scale, leak, lag, residual) in enumerate(fits, 1):
-        printed.update({f"int{index}_rc_scale": scale, f"int{index}_leak": leak, f"int{index}_lag_ns": lag,
-                        f"int{index}_fit_residual_pct": residual * 100})
-    # one code sets both arrays, so the two R*C track
-    printed["rc_int2_over_int1"] = fits[1][0] / fits[0][0]
+    printed = fit_figures(code, integ, fits)
+    printed["cmp_step_longest_ps"] = max(steps) * 1e12
     for key, (plus, minus, zero) in levels.items():
         printed.update({f"dac_{key}_plus": plus, f"dac_{key}_minus": minus, f"dac_{key}_zero": zero,
                         f"dac_{key}_supply_pct_per_v": per_volt[key] * 100})
@@ -336,13 +368,8 @@ def main():
     printed.update({"psrr1_db": integ["psrr1_db"], "jitter_ps": jitter, "noise_nv_rthz": integ["noise_nv_rthz"],
                     "sndr_db": sndr})
     printed.update({f"term_{name}_dbfs": value for name, value in terms.items()})
-    if not all(math.isfinite(value) for value in printed.values()):
-        bad = [name for name, value in printed.items() if not math.isfinite(value)]
-        sys.exit(f"sndr bench: not finite: {', '.join(bad)}")
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
-    print("sndr bench: " + ", ".join(f"{piece} {seconds:.1f} s" for piece, seconds in spent.items()), file=sys.stderr)
+    show(printed, spent)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

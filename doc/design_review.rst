@@ -68,7 +68,8 @@ First round
        (block trimcap) found by the rcmon search; SNDR rows at both temperature ends.
      - rcmon bench (rcmon_trim); integ at both temperature ends; sndr_model at both temperature ends of
        every corner, the integrators' R*C fitted in place at the searched code (unmet, listed);
-       sndr_rc_tracking (int2's R*C over int1's).
+       sndr_rc_tracking (int2's R*C over int1's, from the rc_fit bench: the sndr bench's trim search and
+       integrators' deck alone).
    * - D8
      - Supply ripple moves the DAC charge through the unit current and the window width.
      - High
@@ -292,7 +293,7 @@ Found in later runs
        up to 6.5% over the aim at the searched code.
      - High
      - int1's plates at int2's edge-to-area ratio, C1 carrying the excess, the replica from int1's plates.
-     - sndr (int1_rc_scale, int2_rc_scale, sndr_rc_tracking); rcmon_trim.
+     - sndr (int1_rc_scale, int2_rc_scale); rc_fit (sndr_rc_tracking); rcmon_trim.
    * - L5
      - dac_charge placed its windows from rstb, which slipped by a clk edge in a mismatch sample and at
        ss_cold's 1.62 V step, and read window 0.

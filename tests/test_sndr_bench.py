@@ -299,3 +299,27 @@ def test_parameters_fail_on_a_missing_figure():
 def test_parameters_fail_on_a_garbled_figure():
     with pytest.raises(ValueError):
         sndr.parameters(dict(PRINTED, int2_lag_ns=math.nan))
+
+
+# the rc_fit figures (--integrators)
+
+def test_fit_figures_give_int2_over_int1_in_both_orders():
+    fits = [(1.02, 1e-3, 0.5, 1e-4), (0.96, 2e-3, 0.6, 2e-4)]
+    printed = sndr.fit_figures(14, {"r_unit_ohm": sndr.R_UNIT_OHM * 1.05}, fits)
+    assert printed["rc_int2_over_int1"] == pytest.approx(0.96 / 1.02)
+    assert printed["r_kit_ratio"] == pytest.approx(1.05)
+    assert printed["int1_rc_scale"] == 1.02 and printed["int2_rc_scale"] == 0.96
+    assert printed["int2_fit_residual_pct"] == pytest.approx(0.02)
+    swapped = sndr.fit_figures(14, {"r_unit_ohm": sndr.R_UNIT_OHM}, fits[::-1])
+    assert swapped["rc_int2_over_int1"] == pytest.approx(1.02 / 0.96)
+
+
+def test_show_refuses_a_figure_that_is_not_finite(capsys):
+    with pytest.raises(SystemExit, match="not finite: rc_int2_over_int1"):
+        sndr.show({"trim_code": 14, "rc_int2_over_int1": math.nan}, {})
+
+
+@pytest.mark.parametrize("argv", [["--integrator"], ["--integrators", "x"], ["integrators"]])
+def test_main_refuses_an_unknown_argument(argv):
+    with pytest.raises(SystemExit, match="usage"):
+        sndr.main(argv)
