@@ -84,7 +84,9 @@ First round
      - About 1,100 MOSFETs over 6 us make the loop run too long for CI.
      - Medium
      - The sequencer is co-simulated in loop; faults aim at short benches.
-     - The README's CI time table.
+     - The README's CI time table: the CI run of 2026-12-23 on b73616f took 76 minutes on 8 cores, with the
+       planted trim fault on the rc_fit bench (2.6 minutes for all faults) and the loop stopped at its
+       15-minute budget (unmet, listed: loop_time, ci_time).
    * - D10
      - Flip-flop leakage at 125 C pushes the power-down current over 5 uA.
      - Medium

@@ -6,14 +6,14 @@ the macro gives 80 million 3-level samples a second as two codes per period of i
 transfer function has a zero pair at 1.15 MHz, which puts the ideal loop's quantization noise at 57.5 dB
 below a -3 dBFS, 500 kHz signal in the band.
 
-Figures below are from the CI run of 2026-12-22 on commit 4ef7719 (`bash .ci/run`: the sign-off of
+Figures below are from the CI run of 2026-12-23 on commit b73616f (`bash .ci/run`: the sign-off of
 signoff/goava.toml and signoff/core.toml), worst over tt, ss_cold and ff_hot and both temperature ends where
 the row asks, unless a row says otherwise. The core (both quantizers, DAC Z and the summer) is drawn; its
 figures are from the extracted layout. The SNDR is the loop model on each corner's own block runs of the
-schematic (the sndr bench). The whole-loop figures come only from loop runs that end inside CI's 30-minute
-time-out; in this run none did, so the mean code, wake-up, active power and power-down current below come
-from the CI run of 2026-12-21 on commit 5bb7fd6, before this cut's changes to the core's mirrors and int1's
-capacitors, and are marked so.
+schematic (the sndr bench). The whole-loop figures come only from loop runs that end inside the loop's CI
+time-out (15 minutes now, 30 before); in this run none did, so the mean code, wake-up, active power and
+power-down current below come from the CI run of 2026-12-21 on commit 5bb7fd6, before this cut's changes to
+the core's mirrors and int1's capacitors, and are marked so.
 
 ![Core layout](core_layout.png)
 
@@ -113,7 +113,7 @@ a transient.
 | ss_cold | 55.58 | 53.50 |
 | ff_hot | 56.26 | 54.88 |
 
-SNDR in dB at -3 dBFS, 500 kHz, 2 MHz band (CI run of 2026-12-22, commit 4ef7719). The row's 54 dB is
+SNDR in dB at -3 dBFS, 500 kHz, 2 MHz band (CI run of 2026-12-23, commit b73616f). The row's 54 dB is
 missed at tt, 125 C and at ss_cold, 125 C, and in three of ten mismatch samples at tt (52.91 dB at worst).
 doc/error-budget.md (made by doc/error_budget.py from the same run) sets each error term against the
 plan's budget. Thermal noise, estimated at 132 to 195 nV/rtHz referred to the input (-62 to -65.5 dBFS)
@@ -156,8 +156,9 @@ at code 31 (sndr bench, hand runs of 2026-12-22).
 ## Known limits of this cut
 
 These stand in signoff/pending with their figures. The SNDR from the model misses 54 dB at tt, 125 C, at
-ss_cold, 125 C and in some mismatch samples (above). The whole loop takes close to CI's 30-minute time-out a
-corner on an unloaded machine, so its figures come only from runs that end in time. The DAC units' current
+ss_cold, 125 C and in some mismatch samples (above). The whole loop takes 28 to 30 minutes a corner on an
+unloaded machine, twice its 15-minute CI time-out, so CI gives it no figure; the loop figures here are from an
+earlier run with a 30-minute time-out. The DAC units' current
 moves 7.5 to 10.3 %/V with the supply at 1 MHz against 1 %/V, though their charge per window moves at most
 0.69 %/V between supplies; their +1 and -1 levels differ by up to 0.034% at tt and a swapped zero by up to
 0.031%, and their gate line takes up to 1.22 us to settle after pd falls at ss_cold, 125 C. int2 leaks 14%

@@ -454,6 +454,23 @@ whole run is about 80,000 points, so a corner took about an hour under load and 
 30-minute time-out), against the 15 minutes of the CI budget. Hand runs to 1.0 us (ss_cold) and 0.75 us
 (ff_hot) took 770 s and 390 s.
 
+**CI ran past its 120 minutes.** The CI run of 2026-12-22 on 4ef7719 took 136 minutes on 8 cores, so a
+landing's CI stopped before its verdict. Three causes, read from its run folders: the drawn thresholds' bench
+searched all four thresholds in one run, 21 to 23 minutes a corner, while core.toml's other runs took 2; the
+planted trim fault ran the whole sndr bench (trim search, integrators, the 10-minute DAC deck, comparators,
+jitter, model) at six corner and temperature ends, on the two cores that signoff gives each of three faults,
+in three rounds (38 minutes); and the loop ran five 30-minute time-outs beside the other benches. Fixes: the
+thresholds' bench searches one quantizer's pair a run (`at = {quantizer = [0, 1]}`; B's pair at tt read the
+same 72.779 / -77.172 mV alone as in the four-threshold run); the R*C tracking row and its fault read a new
+bench, rc_fit, which is the sndr bench's trim search and integrators' deck alone (`benches/sndr.py
+--integrators`: 0.99738 / 1.0059 at tt, -40 / 125 C, as in the whole bench, and 1.250 with the fault at ss_cold,
+-40 C; hand runs of 2026-12-23); the loop stops at its 15-minute budget, which it misses (loop_time). The CI
+run of 2026-12-23 on b73616f took 76 minutes: core.toml 14, goava.toml's spec check 56 and its faults 2.6,
+with every figure as in the run before. Tried and not kept: the sndr bench's DAC deck with steps up to 50 and
+100 ps instead of 20 (hand runs at tt, -40 C) took 8.6 and 7.8 minutes against 10.3 and moved units' charges
+by up to 0.02 fC; the deck's cost is its 1,323 logic transistors (clkgen, both dacdec, the code flops) at 34 ms
+a time point, not its step limit.
+
 **Open: the replay residual is the DACs, not the replay.** In a whole run at tt (before the clamp change,
 first step guide) the replay's residual was 0.8 to 1 LSB RMS. Fitting each block's share shows the
 integrators' DAC charge at 76 to 80% of the model's at the release, 93% (int1) and 87% (int2) over the first
