@@ -7,8 +7,8 @@ its change with vdd, both quantizers' thresholds, op-amp 1's PSRR, and .noise es
 jitter and input noise. model.errors then gives the SNDR and each error term alone.
 
 With --integrators it runs the trim search and the integrators' deck alone and prints their R*C fits (the
-rc_fit bench): the figures by which the model's R*C terms move, in a minute where the whole bench takes
-about fifteen.
+rc_fit bench): the figures by which the model's R*C terms move, in 1 to 2 minutes where the whole bench
+takes 10 to 14 (CI run of 2026-12-23).
 """
 
 import math
@@ -306,7 +306,8 @@ def main(argv):
     if argv:
         show(fit_figures(code, integ, fits), spent)
         return
-    r_ratio = integ["r_unit_ohm"] / R_UNIT_OHM
+    printed = fit_figures(code, integ, fits)
+    r_ratio = printed["r_kit_ratio"]
 
     names = ["vdd_0", "vdd_1"] + [f"vgi_{end}_mv_{step}" for end in ("start", "end") for step in (0, 1)]
     names += [f"q{side}_{unit}_{k}" for side in "pn" for unit in UNITS for k in (1, 2, 3, 4, 5, 6)]
@@ -356,7 +357,6 @@ def main(argv):
         sys.exit(f"sndr bench model: {error}")
     lap("model")
 
-    printed = fit_figures(code, integ, fits)
     printed["cmp_step_longest_ps"] = max(steps) * 1e12
     for key, (plus, minus, zero) in levels.items():
         printed.update({f"dac_{key}_plus": plus, f"dac_{key}_minus": minus, f"dac_{key}_zero": zero,
